@@ -1,0 +1,18 @@
+* ponar_abl: adaptive-bias mirror loop
+
+.subckt ponar_abl vin vss sense tail i9
+* sense diode, 100 uA at 10 mA
+xm6 sense sense vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.8 ps=72.96
+
+* turn-round M7 = M6/10 into the PMOS diode M8, 10 uA at 10 mA
+* keeps the M8 node fast enough for the load step
+xm7 pdiode sense vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm8 pdiode pdiode vin vin sky130_fd_pr__pfet_01v8 w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* M8' = 10 M8 returns I_sense to the tail (D = 1), weak inversion for headroom
+* L = 0.35 keeps D near 1 at the high input
+xm8a tail pdiode vin vin sky130_fd_pr__pfet_01v8 w=70 l=0.35 nf=10 ad=10.15 as=12.18 pd=84.2 ps=101.04
+
+* nulling bias M9 = M6/20
+xm9 i9 sense vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends ponar_abl

@@ -1,0 +1,18 @@
+* ponar_core: the five blocks with estimated wire loads, feedback split for the loop probe
+
+.subckt ponar_core vin vout vss vref ibias en fb_div fb_amp
+xpass vin gate vout sense casc ponar_pass
+xota vin vss ref_half fb_amp gate tail ibias en ponar_ota
+xabl vin vss sense tail i9 ponar_abl
+xnull gate vout casc i9 ponar_nuller
+xdiv vout vref fb_div ref_half vss ponar_divider
+
+* wire loads
+cw_gate gate vss 100f
+cw_vout vout vss 200f
+cw_tail tail vss 50f
+cw_sense sense vss 30f
+cw_casc casc vss 20f
+cw_fb fb_div vss 30f
+cw_ref ref_half vss 20f
+.ends ponar_core

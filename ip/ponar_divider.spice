@@ -1,0 +1,21 @@
+* ponar_divider: feedback divider, reference halver and feed-forward capacitor
+
+.subckt ponar_divider vout vref fb_div ref_half vss
+* 30 kohm units, RF1:RF2 = 3:1, 10 uA at 1.2 V
+xrf1a vout fa vss sky130_fd_pr__res_high_po w=1 l=91.1 mult=1 m=1
+xrf1b fa fb vss sky130_fd_pr__res_high_po w=1 l=91.1 mult=1 m=1
+xrf1c fb fb_div vss sky130_fd_pr__res_high_po w=1 l=91.1 mult=1 m=1
+xrf2 fb_div vss vss sky130_fd_pr__res_high_po w=1 l=91.1 mult=1 m=1
+
+* halver, 120 kohm from vref
+xrh1 vref ha vss sky130_fd_pr__res_high_po w=1 l=91.1 mult=1 m=1
+xrh2 ha ref_half vss sky130_fd_pr__res_high_po w=1 l=91.1 mult=1 m=1
+xrh3 ref_half hb vss sky130_fd_pr__res_high_po w=1 l=91.1 mult=1 m=1
+xrh4 hb vss vss sky130_fd_pr__res_high_po w=1 l=91.1 mult=1 m=1
+
+* CF 2 pF, large against the pair's gate
+xcf vout fb_div sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mult=1 m=1
+
+* halver filter 2 pF
+xcr ref_half vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mult=1 m=1
+.ends ponar_divider
