@@ -26,12 +26,19 @@ xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 iload vout 0 {iload}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+save all @m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[vdsat]
 op
-let vpass = v(vin) - v(vout)
-print vpass
+
+* pass device headroom and nuller bias
+let pass_vsd_v = v(vin) - v(vout)
+let pass_margin_v = pass_vsd_v - abs(@m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[vdsat])
+let casc_v = v(xdut.casc)
+let tm_gate_v = v(xdut.i9)
+print pass_vsd_v pass_margin_v casc_v tm_gate_v
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 10 10g

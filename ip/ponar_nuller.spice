@@ -10,7 +10,7 @@ xrm mid vout vout sky130_fd_pr__res_high_po w=1 l=152.7 mult=1 m=1
 * TM in triode across RM, its gate from TA and RA
 xtm mid i9 vout vout sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=232 ps=255.2
 
-* TA replica: source on vout, 0.3 uA/sq at 4 uA
-xta casc casc vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* TA replica: source on vout, 0.6 uA/sq at 4 uA
+xta casc casc vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xra casc i9 vout sky130_fd_pr__res_high_po w=1 l=29.6 mult=1 m=1
 .ends ponar_nuller

@@ -8,10 +8,11 @@ xmb2 tail ibias vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=2
 xmb3 tail ibias vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xmb4 tail ibias vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 
-* input pair, well on the tail, 0.1 uA/sq at 55 uA for headroom at ss_cold
+* input pair, well on the tail, 0.07 uA/sq at 55 uA for headroom at ss_cold
+* 50 um2 each for offset
 * ref_half on M1 and fb_amp on M1' set the loop polarity
-xm1 d1 ref_half tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=10 ad=14.5 as=17.4 pd=122 ps=146
-xm1b d1b fb_amp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=10 ad=14.5 as=17.4 pd=122 ps=146
+xm1 d1 ref_half tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=29 as=31.9 pd=232 ps=255.2
+xm1b d1b fb_amp tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=29 as=31.9 pd=232 ps=255.2
 
 * NMOS loads, two units each
 xm2a d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=1 nf=2 ad=3.99 as=7.98 pd=29.08 ps=58.16

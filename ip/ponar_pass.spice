@@ -7,5 +7,5 @@ xmp vout gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 m=200 mult=200 ad=
 xm4 dsense gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * M5 is 20 times TA at the same current density, so dsense follows vout
-xm5 sense casc dsense dsense sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+xm5 sense casc dsense dsense sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 .ends ponar_pass

@@ -1,0 +1,108 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "startup.py"
+spec = importlib.util.spec_from_file_location("startup", SCRIPT)
+startup = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(startup)
+
+TIME = np.arange(0, 40e-6 + 1e-12, 10e-9)
+TAU = 2e-6
+
+
+def write_wave(folder, time, vout):
+    rows = "\n".join(f" {t:.8e}  {v:.8e} " for t, v in zip(time, vout))
+    path = Path(folder, "startup_vout.txt")
+    path.write_text(" time            vout           \n" + rows + "\n")
+    return path
+
+
+def bump(center, height):
+    return height * np.exp(-((TIME - center) / 0.3e-6) ** 2)
+
+
+# settling
+
+def test_settle_rising():
+    vout = 1.2 * (1 - np.exp(-TIME / TAU))
+    assert startup.settle_time(TIME, vout) == pytest.approx(TAU * np.log(50), abs=20e-9)
+
+
+def test_settle_falling():
+    vout = 1.2 + 0.3 * np.exp(-TIME / TAU)
+    assert startup.settle_time(TIME, vout) == pytest.approx(TAU * np.log(0.3 / 0.024), abs=20e-9)
+
+
+def test_settle_already_inside():
+    vout = np.full_like(TIME, 1.2) + 0.01 * np.sin(TIME / 1e-6)
+    assert startup.settle_time(TIME, vout) == TIME[0]
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.04), (0.04, 0.1)])
+def test_settle_last_excursion(first, second):
+    vout = 1.2 + bump(10e-6, first) + bump(20e-6, -second)
+    settle = startup.settle_time(TIME, vout)
+    half_width = 0.3e-6 * np.sqrt(np.log(second / 0.024))
+    assert settle == pytest.approx(20e-6 + half_width, abs=20e-9)
+
+
+# peak and regulation
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.11), (0.11, 0.05)])
+def test_peak_higher_bump(first, second):
+    vout = 1.2 * (1 - np.exp(-TIME / TAU)) + bump(25e-6, first) + bump(32e-6, second)
+    _, peak, started = startup.measure(TIME, vout)
+    assert started
+    assert peak == pytest.approx(1.2 + max(first, second), abs=1e-4)
+
+
+def test_never_started():
+    vout = 0.05 * (1 - np.exp(-TIME / TAU))
+    settle, _, started = startup.measure(TIME, vout)
+    assert not started
+    assert settle == TIME[-1]
+
+
+# file handling
+
+def test_main_prints_figures(tmp_path, capsys):
+    write_wave(tmp_path, TIME, 1.2 * (1 - np.exp(-TIME / TAU)) + bump(15e-6, 0.07))
+    startup.main(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    values = [float(line.split(" = ")[1]) for line in lines]
+    assert names == ["settle_us", "peak_v"]
+    assert values[0] == pytest.approx(15 + 0.3 * np.sqrt(np.log(0.07 / 0.024)), abs=0.03)
+    assert values[1] == pytest.approx(1.2 + 0.07, abs=1e-3)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(startup.WaveError):
+        startup.main(tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency vout\n" + "".join(f" {i}e-6 1.2\n" for i in range(20)),
+    " time vout\n" + " 0 0\n" * 5,
+    " time vout\n" + "".join(f" {i}e-6 1.2\n" for i in range(20)) + " 2.1e-5 1.2 7\n",
+    " time vout\n" + "".join(f" {i}e-6 1.2\n" for i in range(20)) + " 2.1e-5 1.2x\n",
+    " time vout\n" + "".join(f" {i}e-6 1.2\n" for i in range(20)) + " 2.1e-5 nan\n",
+    " time vout\n" + "".join(f" {20 - i}e-6 1.2\n" for i in range(20)),
+])
+def test_garbled_file(tmp_path, text):
+    Path(tmp_path, "startup_vout.txt").write_text(text)
+    with pytest.raises(startup.WaveError):
+        startup.read_wave(Path(tmp_path, "startup_vout.txt"))
+
+
+def test_exit_code(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert "settle_us" not in result.stdout
