@@ -17,6 +17,8 @@ SHEET = ROOT / "doc" / "device_sheet.md"
 DEVICES = [
     ("pfet_l0p15", "pfet", 0.15),
     ("pfet_l0p18", "pfet", 0.18),
+    ("pfet_l0p25", "pfet", 0.25),
+    ("pfet_l0p35", "pfet", 0.35),
     ("pfet_l0p5", "pfet", 0.5),
     ("pfet_l1", "pfet", 1.0),
     ("nfet_l0p5", "nfet", 0.5),

@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+"""Sweep CM, b, the fixed tail and the pass-device unit width on the schematics."""
+
+import argparse
+import concurrent.futures
+import itertools
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "ponar.toml"
+REPORT = ROOT / "doc" / "compensation_sweep.md"
+SCHEMATIC_LINE = 'schematic = "ip/{cell}.spice"'
+
+# grid
+CAPACITANCES_PF = (2.0, 3.0, 4.0)
+MIRROR_RATIOS = (0.5, 0.75)
+TAIL_CURRENTS_UA = (8, 12)
+UNIT_WIDTHS_UM = (5.0, 6.0, 7.5)
+PRESENT = (3.0, 0.5, 8, 6.0)
+
+# key, bench, corner, --at, figure
+MEASUREMENTS = (
+    ("undershoot", "load_step", "ss_hot", None, "undershoot_mv"),
+    ("pm_ss_hot", "loop", "ss_hot", "iload=0", "pm_deg"),
+    ("pm_ff_cold", "loop", "ff_cold", "iload=0", "pm_deg"),
+    ("gm", "loop", "ff_cold", "iload=1m", "gm_db"),
+    ("efficiency", "quiescent", "ff_hot", "iload=10m", "efficiency_pct"),
+    ("psr", "psr", "ss_hot", "iload=10m", "psr_db"),
+)
+
+# the specification's limits
+LIMITS = {
+    "undershoot": ("max", 150.0),
+    "pm": ("min", 45.0),
+    "gm": ("min", 10.0),
+    "efficiency": ("min", 97.0),
+    "psr": ("min", 18.0),
+}
+
+MIM_FF_PER_UM2 = 2.0
+SIM_TIMEOUT_S = 600
+
+# present netlist lines
+CM_LINE = "xcm gate mid sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 mult=1 m=1"
+M3_LINE = "xm3 sflip d1 vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=1 nf=2 ad=3.99 as=7.98 pd=29.08 ps=58.16"
+M3B_LINE = "xm3b sgate d1b vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=1 nf=2 ad=3.99 as=7.98 pd=29.08 ps=58.16"
+M10_LINE = "xm10 dflip dflip vin vin sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48"
+M10B_LINE = "xm10b gate dflip vin vin sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48"
+MB4_LINE = "xmb4 tail ibias vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32"
+MP_LINE = "xmp vout gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 m=200 mult=200 ad=1.74 as=1.74 pd=12.58 ps=12.58"
+M4_LINE = "xm4 dsense gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58"
+
+M2_UNITS = 2
+TAIL_COPY_UA = 2
+PRESENT_TAIL_UA = 8
+
+SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<conditions>(?: \S+)*): (?P<figures>.+)$")
+FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+GEOMETRY = re.compile(r"\b(w|ad|as|pd|ps)=([0-9.eE+-]+)")
+
+
+def substitute(text, old, new):
+    count = text.count(old)
+    if count != 1:
+        raise ValueError(f"expected {old!r} exactly once, found it {count} times")
+    return text.replace(old, new)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def scale_geometry(line, factor, name=None):
+    """Scale w, ad, as, pd and ps of one instance line, optionally renaming it."""
+    scaled = GEOMETRY.sub(lambda match: f"{match[1]}={number(float(match[2]) * factor)}", line)
+    if name is not None:
+        scaled = name + scaled[scaled.index(" "):]
+    return scaled
+
+
+def mim_side_um(capacitance_pf):
+    return math.sqrt(capacitance_pf * 1000.0 / MIM_FF_PER_UM2)
+
+
+def edit_nuller(text, capacitance_pf):
+    side = f"{mim_side_um(capacitance_pf):.1f}"
+    line = f"xcm gate mid sky130_fd_pr__cap_mim_m3_1 w={side} l={side} mult=1 m=1"
+    return substitute(text, CM_LINE, line)
+
+
+def edit_ota(text, mirror_ratio, tail_ua):
+    # output mirrors
+    units = mirror_ratio * M2_UNITS
+    extra = units - 1
+    if not 0 <= extra <= 1:
+        raise ValueError(f"mirror ratio {mirror_ratio} needs 1 to 2 units of M3")
+    m3 = M3_LINE
+    m3b = M3B_LINE
+    if extra > 0:
+        m3 += "\n" + scale_geometry(M3_LINE, extra, "xm3h")
+        m3b += "\n" + scale_geometry(M3B_LINE, extra, "xm3bh")
+    text = substitute(text, M3_LINE, m3)
+    text = substitute(text, M3B_LINE, m3b)
+
+    # flip mirror at the density of M3
+    text = substitute(text, M10_LINE, scale_geometry(M10_LINE, units))
+    text = substitute(text, M10B_LINE, scale_geometry(M10B_LINE, units))
+
+    # fixed tail
+    copies, remainder = divmod(tail_ua - PRESENT_TAIL_UA, TAIL_COPY_UA)
+    if copies < 0 or remainder:
+        raise ValueError(f"tail of {tail_ua} uA is not 8 uA plus 2 uA copies")
+    tail = [MB4_LINE]
+    tail += [scale_geometry(MB4_LINE, 1, "xmb4" + chr(ord("a") + index)) for index in range(copies)]
+    return substitute(text, MB4_LINE, "\n".join(tail))
+
+
+def pass_line(line, width_um):
+    area = 0.29 * width_um
+    perimeter = 2 * (width_um + 0.29)
+    geometry = {"w": width_um, "ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+    return GEOMETRY.sub(lambda match: f"{match[1]}={number(geometry[match[1]])}", line)
+
+
+def edit_pass(text, width_um):
+    # Mp and M4 change together so B stays 100
+    text = substitute(text, MP_LINE, pass_line(MP_LINE, width_um))
+    return substitute(text, M4_LINE, pass_line(M4_LINE, width_um))
+
+
+def write_netlists(folder, point):
+    capacitance_pf, mirror_ratio, tail_ua, width_um = point
+    for source in sorted((ROOT / "ip").glob("*.spice")):
+        shutil.copy(source, folder / source.name)
+    edits = {
+        "ponar_nuller.spice": lambda text: edit_nuller(text, capacitance_pf),
+        "ponar_ota.spice": lambda text: edit_ota(text, mirror_ratio, tail_ua),
+        "ponar_pass.spice": lambda text: edit_pass(text, width_um),
+    }
+    for name, edit in edits.items():
+        path = folder / name
+        path.write_text(edit(path.read_text()))
+
+
+def parse_summary(line):
+    """Split a `signoff sim` result line into bench, corner and figures."""
+    match = SUMMARY.match(line.strip())
+    if not match:
+        raise ValueError(f"not a result line: {line!r}")
+    figures = {}
+    for item in match["figures"].split(", "):
+        figure = FIGURE.match(item.strip())
+        if not figure:
+            raise ValueError(f"bad figure {item!r} in {line!r}")
+        figures[figure["name"]] = float(figure["value"])
+    return match["bench"], match["corner"], figures
+
+
+def find_figure(output, bench, corner, name):
+    for line in output.splitlines():
+        if line.startswith(f"{bench} {corner} ") or line.startswith(f"{bench} {corner}:"):
+            found_bench, found_corner, figures = parse_summary(line)
+            if (found_bench, found_corner) != (bench, corner):
+                continue
+            if name not in figures:
+                raise ValueError(f"{bench} at {corner} printed no {name}")
+            value = figures[name]
+            if not math.isfinite(value):
+                raise ValueError(f"{bench} at {corner} printed {name}={value}")
+            return value
+    raise ValueError(f"no result line for {bench} at {corner}")
+
+
+def run_sim(config, bench, corner, at, out):
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner]
+    if at:
+        command += ["--at", at]
+    command += ["--out", str(out), "-j", "1"]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SIM_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        return None, f"timed out after {SIM_TIMEOUT_S} s"
+    return result.stdout, result.stderr.strip().splitlines()[-1:] or [f"exit {result.returncode}"]
+
+
+def sweep_point(index, point, out_root):
+    results = {}
+    errors = []
+    config = ROOT / "signoff" / f"sweep_{index}.toml"
+    try:
+        with tempfile.TemporaryDirectory(prefix=f"ponar_sweep_{index}_") as folder:
+            folder = Path(folder)
+            write_netlists(folder, point)
+            text = substitute(CONFIG.read_text(), SCHEMATIC_LINE, f'schematic = "{folder}/{{cell}}.spice"')
+            config.write_text(text)
+            for key, bench, corner, at, figure in MEASUREMENTS:
+                suffix = f"_{at.replace('=', '')}" if at else ""
+                out = out_root / f"{index}_{bench}_{corner}{suffix}"
+                output, message = run_sim(config, bench, corner, at, out)
+                try:
+                    if output is None:
+                        raise ValueError(message)
+                    results[key] = find_figure(output, bench, corner, figure)
+                except ValueError as error:
+                    results[key] = None
+                    errors.append(f"{key}: {error}; {' '.join(message) if isinstance(message, list) else ''}")
+    except Exception as error:
+        errors.append(f"setup: {error}")
+    finally:
+        config.unlink(missing_ok=True)
+    return results, errors
+
+
+def worst(*values):
+    if any(value is None for value in values):
+        return None
+    return min(values)
+
+
+def meets(row):
+    for key, (kind, limit) in LIMITS.items():
+        value = row[key]
+        if value is None:
+            return False
+        if kind == "max" and value > limit or kind == "min" and value < limit:
+            return False
+    return True
+
+
+def cell(value, digits):
+    return "failed" if value is None else f"{value:.{digits}f}"
+
+
+def write_report(rows, path):
+    corners = sorted({corner for _, _, corner, _, _ in MEASUREMENTS})
+    lines = [
+        "Generated by `scripts/sweep_compensation.py`, which runs `signoff sim` on the schematics "
+        f"of every point at the {', '.join(corners[:-1])} and {corners[-1]} corners.",
+        "",
+        "Each point edits copies of the netlists. CM is a square MIM capacitor at 2 fF/um2. "
+        "b = 0.75 adds half a unit to M3 and M3' and widens the flip mirror by the same factor, "
+        "and the 12 uA tail adds two 2 uA copies of the bias diode. "
+        "Mp and M4 change unit width together, so B stays 100. "
+        "Phase margin is taken at zero load, and a run that printed no figure is marked failed.",
+        "",
+        "| point | CM (pF) | b | tail (uA) | unit W (um) | undershoot (mV), ss_hot | PM (deg), worst of ss_hot and ff_cold | GM (dB), ff_cold 1 mA | efficiency (%), ff_hot | PSR (dB), ss_hot |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(
+            f"| {row['index']} | {row['cm']:g} | {row['b']:g} | {row['tail']:g} | {row['width']:g} "
+            f"| {cell(row['undershoot'], 1)} | {cell(row['pm'], 1)} | {cell(row['gm'], 1)} "
+            f"| {cell(row['efficiency'], 2)} | {cell(row['psr'], 1)} |"
+        )
+
+    passing = [row for row in rows if meets(row)]
+    present = next(row["index"] for row in rows if row["point"] == PRESENT)
+    limits = "undershoot at most 150 mV, PM at least 45 deg, GM at least 10 dB, efficiency at least 97 % and PSR at least 18 dB"
+    if passing:
+        best = min(passing, key=lambda row: row["undershoot"])
+        names = ", ".join(str(row["index"]) for row in passing)
+        verdict = (
+            f"Points {names} meet the specification's limits ({limits}), and point {best['index']} "
+            f"has the most undershoot margin at {best['undershoot']:.1f} mV."
+        )
+    else:
+        verdict = f"No point meets every one of the specification's limits ({limits})."
+    lines += ["", f"{verdict} Point {present} is the present design."]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "compensation_sweep", help="folder for the runs")
+    parser.add_argument("-j", "--jobs", type=int, default=3, help="simulations at once")
+    parser.add_argument("--report", type=Path, default=REPORT)
+    arguments = parser.parse_args()
+
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    points = list(itertools.product(CAPACITANCES_PF, MIRROR_RATIOS, TAIL_CURRENTS_UA, UNIT_WIDTHS_UM))
+    start = time.monotonic()
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {pool.submit(sweep_point, index, point, arguments.out): (index, point) for index, point in enumerate(points, 1)}
+        for future in concurrent.futures.as_completed(futures):
+            index, point = futures[future]
+            results, errors = future.result()
+            for error in errors:
+                print(f"point {index}: {error}", file=sys.stderr)
+            capacitance_pf, mirror_ratio, tail_ua, width_um = point
+            rows.append({
+                "index": index,
+                "point": point,
+                "cm": capacitance_pf,
+                "b": mirror_ratio,
+                "tail": tail_ua,
+                "width": width_um,
+                "undershoot": results.get("undershoot"),
+                "pm": worst(results.get("pm_ss_hot"), results.get("pm_ff_cold")),
+                "gm": results.get("gm"),
+                "efficiency": results.get("efficiency"),
+                "psr": results.get("psr"),
+            })
+            print(f"point {index} of {len(points)} done", flush=True)
+
+    rows.sort(key=lambda row: row["index"])
+    write_report(rows, arguments.report)
+    print(f"{len(points)} points in {time.monotonic() - start:.0f} s, table in {arguments.report}")
+
+
+if __name__ == "__main__":
+    main()
