@@ -36,6 +36,10 @@ meas tran low_1ma min v(vout) from=35u to=40u
 meas tran high_10ma max v(vout) from=55u to=60u
 meas tran low_10ma min v(vout) from=55u to=60u
 
+* dip on the step from zero load, no row
+meas tran step_min_v min v(vout) from=20u to=25u
+let zero_load_step_mv = ((high_0ma + low_0ma) / 2 - step_min_v) * 1000
+
 * error against 1.2 V
 let error_0ma_pct = max(abs(high_0ma - 1.2), abs(low_0ma - 1.2)) / 1.2 * 100
 let error_1ma_pct = max(abs(high_1ma - 1.2), abs(low_1ma - 1.2)) / 1.2 * 100
@@ -45,5 +49,6 @@ print error_0ma_pct
 print error_1ma_pct
 print error_10ma_pct
 print vout_error_pct
+print zero_load_step_mv
 .endc
 .end

@@ -8,7 +8,8 @@ xcm gate mid sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 mult=1 m=1
 xrm mid vout vout sky130_fd_pr__res_high_po w=1 l=152.7 mult=1 m=1
 
 * TM in triode across RM, its gate from TA and RA
-xtm mid i9 vout vout sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=232 ps=255.2
+* 300/0.15 gives R'M near (1 + CL/CM)/gmp from 1 to 10 mA
+xtm mid i9 vout vout sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=348 ps=371.2
 
 * TA replica: source on vout, 0.6 uA/sq at 4 uA
 xta casc casc vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -5,8 +5,8 @@ import argparse
 import concurrent.futures
 import itertools
 import math
+import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -47,6 +47,10 @@ LIMITS = {
 MIM_FF_PER_UM2 = 2.0
 SIM_TIMEOUT_S = 600
 
+# One thread per run. Without these, numpy's BLAS in signoff and the post scripts
+# takes extra cores, and three runs at -j 1 use about 3.5 cores.
+SIM_ENVIRONMENT = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
+
 # present netlist lines
 CM_LINE = "xcm gate mid sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 mult=1 m=1"
 M3_LINE = "xm3 sflip d1 vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=1 nf=2 ad=3.99 as=7.98 pd=29.08 ps=58.16"
@@ -77,12 +81,12 @@ def number(value):
     return f"{value:.6g}"
 
 
-def scale_geometry(line, factor, name=None):
-    """Scale w, ad, as, pd and ps of one instance line, optionally renaming it."""
-    scaled = GEOMETRY.sub(lambda match: f"{match[1]}={number(float(match[2]) * factor)}", line)
-    if name is not None:
-        scaled = name + scaled[scaled.index(" "):]
-    return scaled
+def rename(line, name):
+    return name + line[line.index(" "):]
+
+
+def scale_geometry(line, factor):
+    return GEOMETRY.sub(lambda match: f"{match[1]}={number(float(match[2]) * factor)}", line)
 
 
 def mim_side_um(capacitance_pf):
@@ -104,8 +108,8 @@ def edit_ota(text, mirror_ratio, tail_ua):
     m3 = M3_LINE
     m3b = M3B_LINE
     if extra > 0:
-        m3 += "\n" + scale_geometry(M3_LINE, extra, "xm3h")
-        m3b += "\n" + scale_geometry(M3B_LINE, extra, "xm3bh")
+        m3 += "\n" + rename(scale_geometry(M3_LINE, extra), "xm3h")
+        m3b += "\n" + rename(scale_geometry(M3B_LINE, extra), "xm3bh")
     text = substitute(text, M3_LINE, m3)
     text = substitute(text, M3B_LINE, m3b)
 
@@ -118,7 +122,7 @@ def edit_ota(text, mirror_ratio, tail_ua):
     if copies < 0 or remainder:
         raise ValueError(f"tail of {tail_ua} uA is not 8 uA plus 2 uA copies")
     tail = [MB4_LINE]
-    tail += [scale_geometry(MB4_LINE, 1, "xmb4" + chr(ord("a") + index)) for index in range(copies)]
+    tail += [rename(MB4_LINE, "xmb4" + chr(ord("a") + index)) for index in range(copies)]
     return substitute(text, MB4_LINE, "\n".join(tail))
 
 
@@ -135,18 +139,25 @@ def edit_pass(text, width_um):
     return substitute(text, M4_LINE, pass_line(M4_LINE, width_um))
 
 
-def write_netlists(folder, point):
+def read_netlists():
+    return {path.name: path.read_text() for path in sorted((ROOT / "ip").glob("*.spice"))}
+
+
+def read_inputs():
+    patterns = ("ip/*.spice", "benches/*.sp", "scripts/loopgain.py", "signoff/ponar*.toml")
+    return {path: path.read_bytes() for pattern in patterns for path in sorted(ROOT.glob(pattern))}
+
+
+def write_netlists(folder, point, netlists):
     capacitance_pf, mirror_ratio, tail_ua, width_um = point
-    for source in sorted((ROOT / "ip").glob("*.spice")):
-        shutil.copy(source, folder / source.name)
     edits = {
         "ponar_nuller.spice": lambda text: edit_nuller(text, capacitance_pf),
         "ponar_ota.spice": lambda text: edit_ota(text, mirror_ratio, tail_ua),
         "ponar_pass.spice": lambda text: edit_pass(text, width_um),
     }
-    for name, edit in edits.items():
-        path = folder / name
-        path.write_text(edit(path.read_text()))
+    for name, text in netlists.items():
+        edit = edits.get(name, lambda text: text)
+        (folder / name).write_text(edit(text))
 
 
 def parse_summary(line):
@@ -184,20 +195,21 @@ def run_sim(config, bench, corner, at, out):
         command += ["--at", at]
     command += ["--out", str(out), "-j", "1"]
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SIM_TIMEOUT_S)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SIM_TIMEOUT_S, env=SIM_ENVIRONMENT)
     except subprocess.TimeoutExpired:
-        return None, f"timed out after {SIM_TIMEOUT_S} s"
-    return result.stdout, result.stderr.strip().splitlines()[-1:] or [f"exit {result.returncode}"]
+        return "", f"timed out after {SIM_TIMEOUT_S} s"
+    errors = result.stderr.strip().splitlines()
+    return result.stdout, errors[-1] if errors else f"exit status {result.returncode}"
 
 
-def sweep_point(index, point, out_root):
+def sweep_point(index, point, netlists, out_root):
     results = {}
     errors = []
     config = ROOT / "signoff" / f"sweep_{index}.toml"
     try:
         with tempfile.TemporaryDirectory(prefix=f"ponar_sweep_{index}_") as folder:
             folder = Path(folder)
-            write_netlists(folder, point)
+            write_netlists(folder, point, netlists)
             text = substitute(CONFIG.read_text(), SCHEMATIC_LINE, f'schematic = "{folder}/{{cell}}.spice"')
             config.write_text(text)
             for key, bench, corner, at, figure in MEASUREMENTS:
@@ -205,12 +217,10 @@ def sweep_point(index, point, out_root):
                 out = out_root / f"{index}_{bench}_{corner}{suffix}"
                 output, message = run_sim(config, bench, corner, at, out)
                 try:
-                    if output is None:
-                        raise ValueError(message)
                     results[key] = find_figure(output, bench, corner, figure)
                 except ValueError as error:
                     results[key] = None
-                    errors.append(f"{key}: {error}; {' '.join(message) if isinstance(message, list) else ''}")
+                    errors.append(f"{key}: {error} ({message})")
     except Exception as error:
         errors.append(f"setup: {error}")
     finally:
@@ -239,10 +249,11 @@ def cell(value, digits):
 
 
 def write_report(rows, path):
-    corners = sorted({corner for _, _, corner, _, _ in MEASUREMENTS})
+    corners = list(dict.fromkeys(corner for _, _, corner, _, _ in MEASUREMENTS))
     lines = [
-        "Generated by `scripts/sweep_compensation.py`, which runs `signoff sim` on the schematics "
-        f"of every point at the {', '.join(corners[:-1])} and {corners[-1]} corners.",
+        "Generated by `python3 scripts/sweep_compensation.py` (`make sweep`), which runs "
+        "`signoff sim BENCH --corner CORNER -j 1` on the edited schematics of every point "
+        f"at the {', '.join(corners[:-1])} and {corners[-1]} corners.",
         "",
         "Each point edits copies of the netlists. CM is a square MIM capacitor at 2 fF/um2. "
         "b = 0.75 adds half a unit to M3 and M3' and widens the flip mirror by the same factor, "
@@ -284,11 +295,16 @@ def main():
     arguments = parser.parse_args()
 
     arguments.out.mkdir(parents=True, exist_ok=True)
+
+    # Every point starts from one snapshot of ip/, so an edit made there during the
+    # sweep cannot split the table between two designs.
+    netlists = read_netlists()
+    inputs = read_inputs()
     points = list(itertools.product(CAPACITANCES_PF, MIRROR_RATIOS, TAIL_CURRENTS_UA, UNIT_WIDTHS_UM))
     start = time.monotonic()
     rows = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {pool.submit(sweep_point, index, point, arguments.out): (index, point) for index, point in enumerate(points, 1)}
+        futures = {pool.submit(sweep_point, index, point, netlists, arguments.out): (index, point) for index, point in enumerate(points, 1)}
         for future in concurrent.futures.as_completed(futures):
             index, point = futures[future]
             results, errors = future.result()
@@ -313,6 +329,11 @@ def main():
     rows.sort(key=lambda row: row["index"])
     write_report(rows, arguments.report)
     print(f"{len(points)} points in {time.monotonic() - start:.0f} s, table in {arguments.report}")
+    final = read_inputs()
+    changed = sorted(str(path.relative_to(ROOT)) for path in set(inputs) | set(final) if inputs.get(path) != final.get(path))
+    if changed:
+        print(f"changed during the sweep, so the table may mix designs: {', '.join(changed)}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

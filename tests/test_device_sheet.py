@@ -33,7 +33,7 @@ def test_combined_figures():
     assert len(figures) == len(sheet.FIGURES) == 58
     assert figures["pfet_l0p15_vth"] == sheet.ABSENT
     assert figures["pfet_l0p15_vgs_1u"] == pytest.approx(0.52)
-    assert figures["pass_vdsat"] == pytest.approx(0.5 + 43 / 100)
+    assert figures["pass_vdsat"] == pytest.approx(0.5 + sheet.FIGURES.index("pass_vdsat") / 100)
     assert sheet.cell(figures["pfet_l0p15_vth"], 3) == "not reached"
 
 

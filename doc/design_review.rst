@@ -1,0 +1,100 @@
+PONAR plan review
+=================
+
+The plan was reviewed before any sizing by working concrete cases through it at the worst corner, with the kit's models and the plan's own numbers. Each case below is kept with its fix and with the run that now shows the fix holds. "signoff run" is ``signoff run signoff/ponar.toml``, which simulates every row at the five corners and the mismatch samples on the schematic. Figures quoted here are from that run on the schematic unless the line says otherwise.
+
+Cases from the first review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Both amplifier inputs at 0.6 V. At ss and -40 C a PMOS pair's tail sits near 1.5 V with the full tail current, which leaves no room at 1.6 V input. An NMOS pair leaves its tail nothing.
+     - blocks
+     - Compare at 0.3 V. The divider taps vout/4, a res_high_po halver brings vref to 0.3 V, and the pair is PMOS at L = 0.25 um with its well on the tail and 0.07 uA per square at 55 uA. The device sheet gives 1.06 V for that pair at ss_cold, so the tail sits near 1.30 V at 10 mA.
+     - Device sheet at five corners (``make devices``). Dropout row at ss_cold (131 mV) and function row at every corner in signoff run.
+   * - 2
+     - Mp in triode at 10 mA with 0.4 V across it on the slow corners, so gmp and Ro collapse.
+     - blocks
+     - Mp is 200 units of 6/0.18 um (W/L 6667). The device sheet gives a Vds - Vdsat margin of 0.14 V (ss_hot) to 0.21 V (ss_cold) at that density, and the loop bench prints 0.20 V for the assembled regulator at ss_cold and 10 mA.
+     - Pass-device table of the device sheet. Loop bench figure ``pass_margin_v`` at 10 mA. Supply-rejection row at every corner.
+   * - 3
+     - Supply rejection at 1 MHz rests on loop gain alone, and a 7 MHz crossover gives 7 to 15 dB.
+     - likely miss
+     - CM = 3 pF, b = 0.5, and CF raised to 20 pF so that the feedback factor is already near 1 at 1 MHz. The 10 mA crossover is 11 to 22 MHz over the corners.
+     - Supply-rejection row at every corner: 21.5 dB worst (ss_hot). Loop bench prints ``crossover_hz``.
+   * - 4
+     - The 1 to 10 mA step needs 0.3 to 0.46 V of gate swing while the amplifier can sink only b times its tail, so hand estimates reach 120 to 260 mV at ss_hot.
+     - likely miss
+     - CM, b, the fixed tail and the Mp unit width were swept together on transistors against undershoot, zero-load phase margin, gain margin, efficiency and rejection (design notes). The adaptive mirror's turn-round runs at 1/10 of the sense current so that the tail follows the load within the step.
+     - Undershoot row at every corner: 124 mV worst (ss_hot). The sweep table in the design notes.
+   * - 5
+     - Zero load: a small CM with RM set on the output pole puts the third pole at the crossover, and the phase margin comes out 39 to 47 degrees.
+     - likely miss
+     - RM = 50 kohm puts the zero above the zero-load output pole, 10 uA flows through the divider, and the 20 pF CF adds phase lead near the zero-load crossover.
+     - Phase-margin and gain-margin rows at iload 0 on every corner: 57.3 degrees worst (ss_hot).
+   * - 6
+     - The adaptive loop's gain was taken from a formula, and a gain margin read at the first -180 degree crossing misreads a loop whose DC gain is negative.
+     - risk
+     - The loop bench prints the DC sign of the loop gain and takes the gain margin at the first -180 degree crossing above the crossover. The return-ratio run of the adaptive loop belongs to the model bench.
+     - Loop bench (``dc_sign`` is +1 at every corner and load). The model bench is pending.
+   * - 7
+     - The loop probe cannot be inserted inside ``ponar`` without an ideal source in the IP.
+     - likely miss
+     - ``ponar_core`` carries fb_div and fb_amp apart, and ``ponar`` ties them.
+     - The loop bench instantiates ``ponar_core``, every other bench ``ponar``.
+   * - 8
+     - An ideal 10 mA sink in the start-up bench drives vout far below ground before Mp conducts, and the dropout sweep has no solution low down.
+     - likely miss
+     - The start-up load is a resistor of 1.2 V/iload. The dropout sweep ends at 1.25 V, not 1.35 V, because the 2 % point at ss_cold lies at about 1.33 V input. The sweep converges there.
+     - Start-up rows at 0 and 10 mA and the dropout row at every corner.
+   * - 9
+     - Enable high at 0.7 vin leaves the pass-gate pull-up half on at ff_hot.
+     - risk
+     - Enable is high at vin - 0.2 V, and the pull-up is a 1/1 um PMOS.
+     - Function row at ff_hot (0.62 % error, settled windows).
+   * - 10
+     - The DC window left out finite-gain error across the gate swing.
+     - likely miss
+     - NMOS cascodes on both output mirrors hold their drains near the diode voltage, which removed about 20 mV of zero-load error. The pair is 200/0.25 um for offset.
+     - DC accuracy row (1.1985 to 1.2074 V) and the mismatch row, 30 samples at each corner (1.1741 to 1.2341 V).
+   * - 11
+     - TA, TM and M5 at long L would put ``casc`` near ground at ss_cold.
+     - risk
+     - TA, TM and M5 are at L = 0.15 um.
+     - Loop bench figures ``casc_v`` and ``tm_gate_v`` at 10 mA: 0.23 V and 0.20 V at ss_cold.
+   * - 12
+     - CPU time of the whole sign-off run.
+     - risk
+     - Parallel units of the drawn array are to be merged in extraction.
+     - The schematic sign-off run takes about 50 s on 4 cores. The extracted array is pending.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The adaptive-loop gain limit of 0.8 is never checked with a resistive load, which is the load that raises it, so K could turn negative while the sink-load check still passes.
+     - risk
+     - The model bench extracts K with the current sink and with a resistor of 1.2 V/iload from 0 to 11 mA, and counts every point above 0.8 in ``rh_failures``.
+     - Not built yet. The rule stands in the pending list under the Routh-Hurwitz row.
+   * - 2
+     - The halver loads vref, but neither its resistance nor the source resistance that the reference may have is stated, so a 2 kohm reference would move vout by about 20 mV.
+     - risk
+     - The pin table gives the halver's resistance (120 kohm, about 102 kohm at the low resistor corner) and a maximum vref source resistance of 200 ohm, which costs at most 0.2 % (2.3 mV at the output). Every bench drives vref through 200 ohm, so the error is inside every accuracy figure.
+     - DC accuracy and mismatch rows, all benches.
