@@ -190,7 +190,7 @@ def find_figure(output, bench, corner, name):
 
 
 def run_sim(config, bench, corner, at, out):
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner]
+    command = ["signoff", "sim", str(config), bench, "--corner", corner]
     if at:
         command += ["--at", at]
     command += ["--out", str(out), "-j", "1"]
@@ -205,13 +205,13 @@ def run_sim(config, bench, corner, at, out):
 def sweep_point(index, point, netlists, out_root):
     results = {}
     errors = []
-    config = ROOT / "signoff" / f"sweep_{index}.toml"
     try:
+        # the configuration stays outside signoff/, where make check would read it
         with tempfile.TemporaryDirectory(prefix=f"ponar_sweep_{index}_") as folder:
             folder = Path(folder)
             write_netlists(folder, point, netlists)
-            text = substitute(CONFIG.read_text(), SCHEMATIC_LINE, f'schematic = "{folder}/{{cell}}.spice"')
-            config.write_text(text)
+            config = folder / "sweep.toml"
+            config.write_text(substitute(CONFIG.read_text(), SCHEMATIC_LINE, f'schematic = "{folder}/{{cell}}.spice"'))
             for key, bench, corner, at, figure in MEASUREMENTS:
                 suffix = f"_{at.replace('=', '')}" if at else ""
                 out = out_root / f"{index}_{bench}_{corner}{suffix}"
@@ -223,8 +223,6 @@ def sweep_point(index, point, netlists, out_root):
                     errors.append(f"{key}: {error} ({message})")
     except Exception as error:
         errors.append(f"setup: {error}")
-    finally:
-        config.unlink(missing_ok=True)
     return results, errors
 
 
@@ -303,11 +301,13 @@ def main():
     points = list(itertools.product(CAPACITANCES_PF, MIRROR_RATIOS, TAIL_CURRENTS_UA, UNIT_WIDTHS_UM))
     start = time.monotonic()
     rows = []
+    failures = 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {pool.submit(sweep_point, index, point, netlists, arguments.out): (index, point) for index, point in enumerate(points, 1)}
         for future in concurrent.futures.as_completed(futures):
             index, point = futures[future]
             results, errors = future.result()
+            failures += bool(errors)
             for error in errors:
                 print(f"point {index}: {error}", file=sys.stderr)
             capacitance_pf, mirror_ratio, tail_ua, width_um = point
@@ -333,6 +333,9 @@ def main():
     changed = sorted(str(path.relative_to(ROOT)) for path in set(inputs) | set(final) if inputs.get(path) != final.get(path))
     if changed:
         print(f"changed during the sweep, so the table may mix designs: {', '.join(changed)}", file=sys.stderr)
+        sys.exit(1)
+    if failures:
+        print(f"{failures} of {len(points)} points have runs that gave no figure", file=sys.stderr)
         sys.exit(1)
 
 
