@@ -8,6 +8,7 @@ xnull gate vout casc i9 ponar_nuller
 xdiv vout vref fb_div ref_half vss ponar_divider
 
 * wire loads
+* Estimated at 0.1 fF/um from the planned floorplan; gate and vout run along the pass array.
 cw_gate gate vss 100f
 cw_vout vout vss 200f
 cw_tail tail vss 50f

@@ -16,6 +16,6 @@ xrh4 hb vss vss sky130_fd_pr__res_high_po w=1 l=91.1 mult=1 m=1
 * CF 20 pF: beta near 1 from 350 kHz, and the ramp lead that holds the start-up overshoot
 xcf vout fb_div sky130_fd_pr__cap_mim_m3_1 w=100 l=100 mult=1 m=1
 
-* halver filter 2 pF
+* halver filter 2 pF, 60 ns on the 30 kohm node
 xcr ref_half vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mult=1 m=1
 .ends ponar_divider
