@@ -28,18 +28,18 @@ Cases from the first review
    * - 3
      - Supply rejection at 1 MHz rests on loop gain alone, and a 7 MHz crossover gives 7 to 15 dB.
      - likely miss
-     - CM = 3 pF, b = 0.5, and CF raised to 20 pF so that the feedback factor is already near 1 at 1 MHz. The 10 mA crossover is 11 to 22 MHz over the corners.
+     - CM = 3 pF, b = 0.5, and CF raised to 20 pF so that the feedback factor is already near 1 at 1 MHz. The 10 mA crossover is 12 to 21 MHz over the corners.
      - Supply-rejection row at every corner: 21.5 dB worst (ss_hot). Loop bench prints ``crossover_hz``.
    * - 4
      - The 1 to 10 mA step needs 0.3 to 0.46 V of gate swing while the amplifier can sink only b times its tail, so hand estimates reach 120 to 260 mV at ss_hot.
      - likely miss
      - CM, b, the fixed tail and the Mp unit width were swept together on transistors against undershoot, zero-load phase margin, gain margin, efficiency and rejection (design notes). The adaptive mirror's turn-round runs at 1/10 of the sense current so that the tail follows the load within the step.
-     - Undershoot row at every corner: 124 mV worst (ss_hot). The sweep table in the design notes.
+     - Undershoot row at every corner: 126 mV worst (ss_hot). The sweep table in the design notes.
    * - 5
      - Zero load: a small CM with RM set on the output pole puts the third pole at the crossover, and the phase margin comes out 39 to 47 degrees.
      - likely miss
      - RM = 50 kohm puts the zero above the zero-load output pole, 10 uA flows through the divider, and the 20 pF CF adds phase lead near the zero-load crossover.
-     - Phase-margin and gain-margin rows at iload 0 on every corner: 57.3 degrees worst (ss_hot).
+     - Phase-margin and gain-margin rows at iload 0 on every corner: 55.7 degrees worst (ss_hot).
    * - 6
      - The adaptive loop's gain was taken from a formula, and a gain margin read at the first -180 degree crossing misreads a loop whose DC gain is negative.
      - risk

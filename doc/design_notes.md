@@ -44,7 +44,7 @@ b = 0.75 fails the efficiency at every point, and CM = 2 pF fails the zero-load 
 | 5 | Supply rejection 14.6 dB at 1 MHz, ss_hot (plain) | with CF = 2 pF the feedback factor is only 0.4 at 1 MHz | CF to 6 pF (19.5 dB, plain), then 20 pF | 21.5 dB worst |
 | 6 | Start-up overshoot at zero load: 1.41 V at tt with CF = 2 pF, 1.46 V at ss_hot with CF = 6 pF | the OTA lifts the pass gate with only b times the 8 µA tail into about 5 pF while vin keeps rising | CF = 20 pF, whose current leads the rising output into fb_div, so the loop starts to close before vout reaches 1.2 V | 1.27 V worst (ff_hot) |
 | 7 | Output σ of 9 mV at zero load (tt, 30 samples) | the pair was 100/0.18 µm, 18 µm² | pair 200/0.25 µm | 7.6 mV; the mismatch row is met at every corner, 1.2341 V worst against 1.236 V |
-| 8 | GM 11.1 dB at ff_cold 1 mA after the changes above | R'M still above its optimum between 1 and 10 mA | TM to 300/0.15 µm | 14.1 dB; PM at ss_hot zero load 57.3° to 55.7° |
+| 8 | GM 11.1 dB at ff_cold 1 mA after the changes above | R'M still above its optimum between 1 and 10 mA | TM to 300/0.15 µm | 14.1 dB; PM at ss_hot zero load 57.3° to 55.7°, undershoot 124.1 to 126.0 mV |
 
 ## Open points
 
@@ -52,7 +52,7 @@ No row of the specification that the transistors carry is missed on the schemati
 
 - The 0 to 1 mA step of the function bench, 100 ns edge from zero load, dips by 349 mV at tt and 411 mV at ss_hot (`zero_load_step_mv`). At zero load the tail is 8 µA and the crossover 0.3 to 0.7 MHz, so the loop is slow to pick up the first milliampere. The slew-enhancement path of later work is the fix.
 - At ss_cold, M9 sits at 0.20 V and carries 3.1 µA rather than 4.7 µA, so M5 runs denser than TA and M4's drain sits 0.1 V above vout. B is then 106 rather than 100.
-- The mismatch row takes, for each sample, whichever of the zero-load and full-load outputs lies farther from 1.2 V, because the row allows one value a sample. The two loads have means 7 to 11 mV apart, so the 3σ of that mix is wider than either load's own (9.7 mV against 6.9 and 6.4 mV at ff_hot).
+- The mismatch row takes, for each sample, whichever of the zero-load and full-load outputs lies farther from 1.2 V, because the row allows one value a sample. The nominal outputs of the two loads lie 7.7 mV apart at ff_hot and 1.95 V (1.2074 V and 1.1998 V), so the σ of that mix is wider than either load's own (9.7 mV against 6.9 and 6.4 mV there).
 - The efficiency margin is 0.075 % at ff_hot (7 µA). A turn-round at 1/20 gives 97.43 % there but 139 mV of undershoot at ss_hot, so it was not taken.
 
 ## Stretch rows
