@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from simfiles import SimFileError, parse_summary
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/ponar.toml"
 BENCH = "devices"
@@ -35,30 +37,9 @@ VDS = 0.4
 # the deck prints this where a density lies outside the sweep
 ABSENT = -1.0
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 class SheetError(Exception):
     pass
-
-
-def parse_summary(text, corner):
-    """Figures on the `devices CORNER:` line that signoff sim prints, tolerating a trailing `and N more`."""
-    prefix = f"{BENCH} {corner}: "
-    lines = [line for line in text.splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
-        raise SheetError(f"{corner}: expected one summary line, found {len(lines)}")
-    body = lines[0][len(prefix):].strip()
-    elided = re.fullmatch(r"(.*) and \d+ more", body)
-    if elided:
-        body = elided.group(1)
-    figures = {}
-    for item in body.split(", "):
-        match = re.fullmatch(rf"(\w+)=({NUMBER})", item.strip())
-        if not match:
-            raise SheetError(f"{corner}: unreadable summary item {item!r} in: {lines[0]}")
-        figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def parse_log(text, corner):
@@ -103,7 +84,10 @@ def run_corner(corner, folder):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise SheetError(f"{corner}: signoff sim exited with {result.returncode}\n{result.stdout}{result.stderr}")
-    summary = parse_summary(result.stdout, corner)
+    try:
+        summary = parse_summary(result.stdout, BENCH, corner)
+    except SimFileError as error:
+        raise SheetError(str(error)) from None
     log_path = out / "spec" / BENCH / corner / "run.log"
     if not log_path.is_file():
         raise SheetError(f"{corner}: no run log at {log_path}")

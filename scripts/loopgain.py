@@ -6,35 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+from simfiles import SimFileError, read_wrdata
+
 
 class ProbeError(Exception):
     pass
-
-
-def read_columns(path, names):
-    """Complex columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ProbeError(f"{path} is missing")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if not header or header[0] != "frequency":
-        raise ProbeError(f"{path}: no frequency column in the header")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise ProbeError(f"{path}: unreadable number ({error})") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 10:
-        raise ProbeError(f"{path}: ragged or short table")
-    columns = {}
-    for name in names:
-        where = [index for index, word in enumerate(header) if word == name]
-        if len(where) != 2:
-            raise ProbeError(f"{path}: no real and imaginary columns for {name}")
-        columns[name] = table[:, where[0]] + 1j * table[:, where[1]]
-    if not np.all(np.isfinite(table)):
-        raise ProbeError(f"{path}: a value is not finite")
-    return table[:, 0], columns
 
 
 def return_ratio(v_return, v_forward, i_forward):
@@ -84,9 +60,16 @@ def _cross(x, y, index, level):
     return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
 
 
+def read_run(path, names):
+    try:
+        return read_wrdata(path, names, complex_values=True, scale_name="frequency")
+    except SimFileError as error:
+        raise ProbeError(str(error)) from None
+
+
 def main(folder):
-    frequency, voltages = read_columns(Path(folder, "loop_voltage.txt"), ["vdiv1", "vamp1"])
-    frequency_i, currents = read_columns(Path(folder, "loop_current.txt"), ["iprobe2"])
+    frequency, voltages = read_run(Path(folder, "loop_voltage.txt"), ["vdiv1", "vamp1"])
+    frequency_i, currents = read_run(Path(folder, "loop_current.txt"), ["iprobe2"])
     if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
         raise ProbeError("the two injection runs have different sweeps")
     loop = return_ratio(voltages["vdiv1"], voltages["vamp1"], currents["iprobe2"])

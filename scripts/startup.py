@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from simfiles import SimFileError, read_wrdata
+
 NOMINAL = 1.2
 BAND = 0.02
 STARTED = 0.1
@@ -16,25 +18,12 @@ class WaveError(Exception):
 
 
 def read_wave(path):
-    """Time and vout from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path} is missing")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines or lines[0].split() != ["time", "vout"]:
-        raise WaveError(f"{path}: the header is not 'time vout'")
+    """Time and vout of a start-up or enable record."""
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise WaveError(f"{path}: unreadable number ({error})") from None
-    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 10:
-        raise WaveError(f"{path}: ragged or short table")
-    if not np.all(np.isfinite(table)):
-        raise WaveError(f"{path}: a value is not finite")
-    time, vout = table[:, 0], table[:, 1]
-    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise WaveError(f"{path}: time does not rise")
-    return time, vout
+        time, columns = read_wrdata(path, ["vout"], scale_name="time")
+    except SimFileError as error:
+        raise WaveError(str(error)) from None
+    return time, columns["vout"]
 
 
 def settle_time(time, vout, band=BAND):

@@ -13,6 +13,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from simfiles import SimFileError, parse_summary
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "ponar.toml"
 REPORT = ROOT / "doc" / "compensation_sweep.md"
@@ -72,8 +74,6 @@ M2_UNITS = 2
 TAIL_COPY_UA = 2
 PRESENT_TAIL_UA = 8
 
-SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<conditions>(?: \S+)*): (?P<figures>.+)$")
-FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 GEOMETRY = re.compile(r"\b(w|ad|as|pd|ps)=([0-9.eE+-]+)")
 
 
@@ -151,7 +151,7 @@ def read_netlists():
 
 
 def read_inputs():
-    patterns = ("ip/*.spice", "benches/*.sp", "scripts/loopgain.py", "signoff/ponar*.toml")
+    patterns = ("ip/*.spice", "benches/*.sp", "scripts/loopgain.py", "scripts/simfiles.py", "signoff/ponar*.toml")
     return {path: path.read_bytes() for pattern in patterns for path in sorted(ROOT.glob(pattern))}
 
 
@@ -167,33 +167,14 @@ def write_netlists(folder, point, netlists):
         (folder / name).write_text(edit(text))
 
 
-def parse_summary(line):
-    """Split a `signoff sim` result line into bench, corner and figures."""
-    match = SUMMARY.match(line.strip())
-    if not match:
-        raise ValueError(f"not a result line: {line!r}")
-    figures = {}
-    for item in match["figures"].split(", "):
-        figure = FIGURE.match(item.strip())
-        if not figure:
-            raise ValueError(f"bad figure {item!r} in {line!r}")
-        figures[figure["name"]] = float(figure["value"])
-    return match["bench"], match["corner"], figures
-
-
-def find_figure(output, bench, corner, name):
-    for line in output.splitlines():
-        if line.startswith(f"{bench} {corner} ") or line.startswith(f"{bench} {corner}:"):
-            found_bench, found_corner, figures = parse_summary(line)
-            if (found_bench, found_corner) != (bench, corner):
-                continue
-            if name not in figures:
-                raise ValueError(f"{bench} at {corner} printed no {name}")
-            value = figures[name]
-            if not math.isfinite(value):
-                raise ValueError(f"{bench} at {corner} printed {name}={value}")
-            return value
-    raise ValueError(f"no result line for {bench} at {corner}")
+def find_figure(output, bench, corner, name, at=None):
+    try:
+        figures = parse_summary(output, bench, corner, at)
+    except SimFileError as error:
+        raise ValueError(str(error)) from None
+    if name not in figures:
+        raise ValueError(f"{bench} at {corner} printed no {name}")
+    return figures[name]
 
 
 def run_sim(config, bench, corner, at, out):
@@ -225,7 +206,7 @@ def sweep_point(index, point, netlists, out_root):
                 out = out_root / f"{index}_{bench}_{corner}{suffix}"
                 output, message = run_sim(config, bench, corner, at, out)
                 try:
-                    results[key] = find_figure(output, bench, corner, figure)
+                    results[key] = find_figure(output, bench, corner, figure, at)
                 except ValueError as error:
                     results[key] = None
                     errors.append(f"{key}: {error} ({message})")

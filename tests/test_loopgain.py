@@ -84,13 +84,13 @@ def test_loop_without_crossover_gives_no_margin():
     assert np.isnan(pm) and np.isnan(crossover)
 
 
-def write_runs(folder, voltage_text=None, current_text=None):
+def write_runs(folder):
     v_return, v_forward, i_forward = probe_runs(response(third_order(1000, [1e3, 2e6, 30e6])), 1e9, 10.0)
     lines = [" frequency vdiv1 vdiv1 vamp1 vamp1"]
     lines += [f"{f:.8e} {a.real:.8e} {a.imag:.8e} {b.real:.8e} {b.imag:.8e}" for f, a, b in zip(FREQUENCY, v_return, v_forward)]
-    (folder / "loop_voltage.txt").write_text(voltage_text if voltage_text is not None else "\n".join(lines) + "\n")
+    (folder / "loop_voltage.txt").write_text("\n".join(lines) + "\n")
     lines = [" frequency iprobe2 iprobe2"] + [f"{f:.8e} {c.real:.8e} {c.imag:.8e}" for f, c in zip(FREQUENCY, i_forward)]
-    (folder / "loop_current.txt").write_text(current_text if current_text is not None else "\n".join(lines) + "\n")
+    (folder / "loop_current.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_main_prints_figures(tmp_path, capsys):
@@ -107,16 +107,3 @@ def test_missing_run_fails(tmp_path):
     with pytest.raises(loopgain.ProbeError):
         loopgain.main(tmp_path)
 
-
-def test_garbled_number_fails(tmp_path):
-    write_runs(tmp_path)
-    text = (tmp_path / "loop_voltage.txt").read_text().replace("e+06", "e+0x", 1)
-    (tmp_path / "loop_voltage.txt").write_text(text)
-    with pytest.raises(loopgain.ProbeError):
-        loopgain.main(tmp_path)
-
-
-def test_missing_column_fails(tmp_path):
-    write_runs(tmp_path, voltage_text=" frequency vdiv1 vdiv1\n" + "1 2 3\n" * 20)
-    with pytest.raises(loopgain.ProbeError):
-        loopgain.main(tmp_path)

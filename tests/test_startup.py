@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "startup.py"
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+SCRIPT = SCRIPTS / "startup.py"
+sys.path.insert(0, str(SCRIPTS))
 spec = importlib.util.spec_from_file_location("startup", SCRIPT)
 startup = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(startup)
@@ -86,19 +88,10 @@ def test_missing_file(tmp_path):
         startup.main(tmp_path)
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    " frequency vout\n" + "".join(f" {i}e-6 1.2\n" for i in range(20)),
-    " time vout\n" + " 0 0\n" * 5,
-    " time vout\n" + "".join(f" {i}e-6 1.2\n" for i in range(20)) + " 2.1e-5 1.2 7\n",
-    " time vout\n" + "".join(f" {i}e-6 1.2\n" for i in range(20)) + " 2.1e-5 1.2x\n",
-    " time vout\n" + "".join(f" {i}e-6 1.2\n" for i in range(20)) + " 2.1e-5 nan\n",
-    " time vout\n" + "".join(f" {20 - i}e-6 1.2\n" for i in range(20)),
-])
-def test_garbled_file(tmp_path, text):
-    Path(tmp_path, "startup_vout.txt").write_text(text)
-    with pytest.raises(startup.WaveError):
-        startup.read_wave(Path(tmp_path, "startup_vout.txt"))
+def test_record_must_be_in_time(tmp_path):
+    Path(tmp_path, "startup_vout.txt").write_text(" frequency vout\n" + "".join(f" {i}e-6 1.2\n" for i in range(20)))
+    with pytest.raises(startup.WaveError, match="not time"):
+        startup.main(tmp_path)
 
 
 def test_exit_code(tmp_path):

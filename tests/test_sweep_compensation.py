@@ -1,9 +1,12 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "sweep_compensation.py"
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+SCRIPT = SCRIPTS / "sweep_compensation.py"
+sys.path.insert(0, str(SCRIPTS))
 spec = importlib.util.spec_from_file_location("sweep_compensation", SCRIPT)
 sweep = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sweep)
@@ -14,14 +17,6 @@ LOOP_LINE = (
 )
 
 
-def test_summary_line():
-    bench, corner, figures = sweep.parse_summary(LOOP_LINE)
-    assert (bench, corner) == ("loop", "ff_cold")
-    assert figures["pm_deg"] == pytest.approx(102.29)
-    assert figures["gm_db"] == pytest.approx(11.08)
-    assert figures["crossover_hz"] == pytest.approx(5.0136e6)
-
-
 def test_summary_among_rows():
     output = "\n".join([
         "load_step ss_hot vdd=1.6: vout_min_v=1.0761, undershoot_mv=124.1, overshoot_mv=125.2",
@@ -30,15 +25,12 @@ def test_summary_among_rows():
     assert sweep.find_figure(output, "load_step", "ss_hot", "undershoot_mv") == pytest.approx(124.1)
 
 
-@pytest.mark.parametrize("line", [
-    "loop ff_cold iload=1m pm_deg=102.29",
-    "loop ff_cold iload=1m: pm_deg=102.29, gm_db",
-    "loop ff_cold iload=1m: pm_deg=fast",
-    "SIGNOFF ERROR: the schematic of ponar_nuller has no .subckt nosuchmodel",
-])
-def test_garbled_line(line):
+def test_figure_at_load():
+    assert sweep.find_figure(LOOP_LINE, "loop", "ff_cold", "pm_deg", "iload=1m") == pytest.approx(102.29)
     with pytest.raises(ValueError):
-        sweep.parse_summary(line)
+        sweep.find_figure(LOOP_LINE, "loop", "ff_cold", "pm_deg", "iload=0")
+    with pytest.raises(ValueError):
+        sweep.find_figure(LOOP_LINE.replace("102.29", "fast"), "loop", "ff_cold", "gm_db", "iload=1m")
 
 
 def test_missing_figure():

@@ -1,0 +1,143 @@
+"""Readers for ngspice wrdata files and for the result lines that signoff sim prints."""
+
+import math
+import re
+from collections.abc import Mapping
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+RESULT_LINE = re.compile(r"(?P<bench>\S+) (?P<corner>[^\s:]+)(?P<conditions>(?: [^\s:]+)*): (?P<items>.*)")
+ITEM = re.compile(r"(?P<name>\w+)=(?P<value>\S+)")
+ELIDED = re.compile(r"(?P<items>.+) and \d+ more")
+
+
+class SimFileError(Exception):
+    pass
+
+
+# wrdata files
+
+def read_wrdata(path, names, complex_values=False, min_rows=10, scale_name=None):
+    """(scale, {name: array}) from a file written with wr_singlescale and wr_vecnames.
+
+    In a complex file every vector takes two neighbouring columns under one name, real then
+    imaginary. The scale must rise strictly in a complex (AC) file, and may repeat a point in a
+    real one as long as it ends above where it starts.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimFileError(f"{path} is missing")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines:
+        raise SimFileError(f"{path}: the file is empty")
+
+    # header
+    header = lines[0].split()
+    if len(header) < 2 or any(_is_number(word) for word in header):
+        raise SimFileError(f"{path}: unreadable header {lines[0].strip()!r}")
+    if scale_name is not None and header[0] != scale_name:
+        raise SimFileError(f"{path}: the first column is {header[0]}, not {scale_name}")
+
+    # table
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise SimFileError(f"{path}: ragged table, line {number} has {len(words)} values for {len(header)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise SimFileError(f"{path}: unreadable number on line {number} ({error})") from None
+    if len(rows) < min_rows:
+        raise SimFileError(f"{path}: short table, {len(rows)} rows where at least {min_rows} are needed")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise SimFileError(f"{path}: a value is not finite")
+
+    # columns
+    columns = {}
+    for name in names:
+        where = [index for index, word in enumerate(header) if word == name and index > 0]
+        if complex_values:
+            if len(where) != 2 or where[1] != where[0] + 1:
+                raise SimFileError(f"{path}: no real and imaginary columns for {name}")
+            columns[name] = table[:, where[0]] + 1j * table[:, where[1]]
+        else:
+            if len(where) != 1:
+                raise SimFileError(f"{path}: {len(where)} columns named {name} where one was expected")
+            columns[name] = table[:, where[0]]
+
+    # scale
+    scale = table[:, 0]
+    steps = np.diff(scale)
+    if complex_values and np.any(steps <= 0):
+        raise SimFileError(f"{path}: {header[0]} does not rise strictly")
+    if np.any(steps < 0) or scale[-1] <= scale[0]:
+        raise SimFileError(f"{path}: {header[0]} does not rise")
+    return scale, columns
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+# signoff sim result lines
+
+def parse_summary(text, bench, corner, at=None):
+    """{name: value} from the one result line of bench at corner in the output of signoff sim.
+
+    A line reads `BENCH CORNER [CONDITION ...]: name=value, ...`, and a long one ends in
+    `and N more`, which is dropped. at (None, "iload=1m" or {"iload": "1m"}) names conditions
+    that the line must carry. A bare-word condition such as `mismatch` marks another kind of
+    line, which is chosen only when at names that word too.
+    """
+    wanted = _condition_words(at)
+    found = []
+    for line in text.splitlines():
+        match = RESULT_LINE.fullmatch(line.strip())
+        if not match or (match["bench"], match["corner"]) != (bench, corner):
+            continue
+        conditions = set(match["conditions"].split())
+        labels = {word for word in conditions if "=" not in word}
+        if wanted <= conditions and labels <= wanted:
+            found.append(match)
+    where = f"{bench} {corner}" + (f" {' '.join(sorted(wanted))}" if wanted else "")
+    if not found:
+        raise SimFileError(f"no result line for {where} in the output of signoff sim")
+    if len(found) > 1:
+        lines = "\n".join(match.string for match in found)
+        raise SimFileError(f"{len(found)} result lines for {where} where one was expected:\n{lines}")
+
+    line = found[0].string
+    items = found[0]["items"].strip()
+    elided = ELIDED.fullmatch(items)
+    if elided:
+        items = elided["items"]
+    figures = {}
+    for item in items.split(", "):
+        match = ITEM.fullmatch(item.strip())
+        if not match or not NUMBER.fullmatch(match["value"]):
+            raise SimFileError(f"{where}: unreadable item {item!r} in: {line}")
+        if match["name"] in figures:
+            raise SimFileError(f"{where}: {match['name']} is printed twice in: {line}")
+        value = float(match["value"])
+        if not math.isfinite(value):
+            raise SimFileError(f"{where}: {match['name']} is {match['value']} in: {line}")
+        figures[match["name"]] = value
+    return figures
+
+
+def _condition_words(at):
+    if at is None:
+        return set()
+    if isinstance(at, str):
+        return set(at.split())
+    if isinstance(at, Mapping):
+        return {f"{key}={value}" for key, value in at.items()}
+    return {str(word) for word in at}
