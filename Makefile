@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function loop load_step dc dropout psr quiescent startup enable
 JOBS ?= $(shell nproc)
 
-.PHONY: all typical check test signoff pending layout devices sweep crossings clean
+.PHONY: all typical check test signoff pending layout model devices sweep crossings clean
 
 all: typical
 
@@ -25,7 +25,7 @@ check: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -38,6 +38,13 @@ pending:
 # the drawn pass array, build/gds/ponar_pass.gds
 layout:
 	$(LAYOUT_PYTHON) layout/ponar_pass.py
+
+# the Verilog-A loop, build/model/ponar.osdi
+model: build/model/ponar.osdi
+
+build/model/ponar.osdi: model/ponar.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 devices:
 	$(PYTHON) scripts/device_sheet.py
