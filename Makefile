@@ -4,15 +4,15 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function loop load_step dc dropout psr quiescent startup enable
+BENCHES := function loop load_step dc dropout psr quiescent startup enable model
 JOBS ?= $(shell nproc)
 
-.PHONY: all typical check test signoff pending layout model devices sweep crossings clean
+.PHONY: all typical check test signoff pending layout model devices sweep crossings datasheet clean
 
 all: typical
 
 # every bench once at the typical corner
-typical:
+typical: layout model
 	@for bench in $(BENCHES); do \
 		$(SIGNOFF) sim signoff/ponar.toml $$bench --corner tt -j $(JOBS) --out build/typical/$$bench || exit 1; \
 	done
@@ -46,15 +46,22 @@ build/model/ponar.osdi: model/ponar.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-devices:
+devices: model
 	$(PYTHON) scripts/device_sheet.py
 
-sweep:
+sweep: model
 	$(PYTHON) scripts/sweep_compensation.py
 
 # every bench at the corner crossings, outside CI
-crossings: layout
+crossings: layout model
 	$(PYTHON) scripts/crossings.py
+
+# datasheet plots and generated tables in doc/, about 10 minutes on 3 cores. The results table
+# is read from the last signoff run of each configuration, so make signoff comes first.
+datasheet: layout model
+	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) scripts/model_sweeps.py
+	$(PYTHON) scripts/datasheet_results.py
 
 clean:
 	rm -rf build

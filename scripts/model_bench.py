@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopgain  # noqa: E402
 import routh  # noqa: E402
-from simfiles import SimFileError, read_wrdata  # noqa: E402
+from simfiles import SimFileError, read_wrdata, spice_number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "ip" / "ponar_core.spice"
@@ -63,6 +63,10 @@ VECTORS = {
 
 class ModelError(Exception):
     pass
+
+
+class SignError(ModelError):
+    """A block figure with the wrong sign: a broken block, or a broken test."""
 
 
 # netlists
@@ -290,7 +294,7 @@ def block_figures(results, load_resistance):
             raise ModelError(f"block figure {name} is {number}")
     for name in ("gm1", "ro3", "cab", "gmp", "ro", "rm", "cm", "cl", "rf1", "rf2", "cf", "cin"):
         if figures[name] <= 0:
-            raise ModelError(f"block figure {name} = {figures[name]:.4g} is not positive")
+            raise SignError(f"block figure {name} = {figures[name]:.4g} is not positive")
     return figures
 
 
@@ -412,8 +416,12 @@ def phase_margin(folder):
     return pm, crossover
 
 
-def extract(folder, header, netlist, points):
-    """Block figures at each (kind, load) point."""
+def extract(folder, header, netlist, points, signs_fail_points=False):
+    """Block figures at each (kind, load) point.
+
+    With signs_fail_points, a point whose figures have the wrong sign gives its SignError in place
+    of the figures, for the sweep to count, and every other point is still read.
+    """
     folder = Path(folder)
     core = folder / "ponar_core_probed.spice"
     core.write_text(probed_core(CORE.read_text()))
@@ -424,7 +432,12 @@ def extract(folder, header, netlist, points):
     figures = []
     for number, (kind, load) in enumerate(points):
         point = {test: results[test][number] for test in TESTS}
-        figures.append(block_figures(point, load_resistance(kind, load)))
+        try:
+            figures.append(block_figures(point, load_resistance(kind, load)))
+        except SignError as error:
+            if not signs_fail_points:
+                raise
+            figures.append(error)
     return figures
 
 
@@ -450,17 +463,6 @@ def agreement(folder, header, netlist, load):
 
 # the two rows
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    """A SPICE number such as 10m or 100u."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise ModelError(f"unreadable number {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
 def sweep_points():
     """The Routh-Hurwitz points: every load with the current sink, and with the resistor above zero."""
     return [("sink", load) for load in SWEEP_LOADS] + [("resistor", load) for load in SWEEP_LOADS if load > 0]
@@ -471,6 +473,10 @@ def judge(points, figures):
     failures = 0
     notes = []
     for (kind, load), point in zip(points, figures):
+        if isinstance(point, SignError):
+            failures += 1
+            notes.append(f"{kind} {load * 1e3:g} mA: {point}")
+            continue
         reasons = []
         if not routh.sign_condition(characteristic(point, load_resistance(kind, load))):
             reasons.append("sign condition fails")
@@ -512,14 +518,14 @@ def main():
         return
 
     points = sweep_points()
-    figures = extract(folder, header, netlist, points)
+    figures = extract(folder, header, netlist, points, signs_fail_points=True)
     failures, notes = judge(points, figures)
     for note in notes:
         print(f"failing point: {note}", file=sys.stderr)
-    sink = [point["abl_gain"] for (kind, _), point in zip(points, figures) if kind == "sink"]
-    resistor = [point["abl_gain"] for (kind, _), point in zip(points, figures) if kind == "resistor"]
-    print(f"abl_gain_sink_max={max(sink):.4f}")
-    print(f"abl_gain_resistor_max={max(resistor):.4f}")
+    for load_kind in ("sink", "resistor"):
+        gains = [point["abl_gain"] for (kind, _), point in zip(points, figures) if kind == load_kind and isinstance(point, dict)]
+        if gains:
+            print(f"abl_gain_{load_kind}_max={max(gains):.4f}")
     print(f"rh_points={len(points)}")
     print(f"rh_failures={failures}")
 

@@ -13,8 +13,20 @@ ITEM = re.compile(r"(?P<name>\w+)=(?P<value>\S+)")
 ELIDED = re.compile(r"(?P<items>.+) and \d+ more")
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*")
+
+
 class SimFileError(Exception):
     pass
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 100u, 1.6 or 2meg; letters after the scale factor are ignored, as in SPICE."""
+    match = SPICE_NUMBER.fullmatch(str(text).strip().lower())
+    if not match:
+        raise SimFileError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 # wrdata files

@@ -55,19 +55,6 @@ def test_probed_core_refuses_a_missing_subckt():
         model_bench.probed_core("* nothing here\n")
 
 
-# numbers
-
-@pytest.mark.parametrize("text, value", [("10m", 10e-3), ("100u", 100e-6), ("1", 1.0), ("2.5meg", 2.5e6), ("1e-3", 1e-3)])
-def test_spice_number(text, value):
-    assert model_bench.spice_number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["", "ten", "1x", "m"])
-def test_spice_number_refuses_garbage(text):
-    with pytest.raises(model_bench.ModelError):
-        model_bench.spice_number(text)
-
-
 # loop polynomial
 
 def test_open_loop_dc_gain_is_the_papers():
@@ -136,6 +123,14 @@ def test_judge_counts_each_failing_point_once():
     assert "sign condition" in notes[1] and "adaptive-loop gain" in notes[1]
 
 
+def test_judge_counts_a_point_with_a_wrong_sign():
+    points = [("sink", 1e-3), ("resistor", 11e-3)]
+    values = [figures(), model_bench.SignError("block figure ro3 = -9.6e+05 is not positive")]
+    failures, notes = model_bench.judge(points, values)
+    assert failures == 1
+    assert notes == ["resistor 11 mA: block figure ro3 = -9.6e+05 is not positive"]
+
+
 def test_sweep_points_cover_both_loads():
     points = model_bench.sweep_points()
     assert ("sink", 0) in points and ("sink", 11e-3) in points and ("resistor", 11e-3) in points
@@ -181,11 +176,19 @@ def test_block_figures_recover_what_was_put_in():
     assert got["fa"] == pytest.approx(values["fa"], rel=1e-6)
 
 
-def test_block_figures_refuse_a_wrong_sign():
+def test_block_figures_refuse_an_inverted_amplifier():
     results = synthetic(figures())
     frequency, columns = results["ota"]
     results["ota"] = (frequency, dict(columns, igo=-columns["igo"]))
     with pytest.raises(model_bench.ModelError):
+        model_bench.block_figures(results, OPEN)
+
+
+def test_block_figures_refuse_a_wrong_sign():
+    results = synthetic(figures())
+    frequency, columns = results["gate"]
+    results["gate"] = (frequency, dict(columns, iox=-columns["iox"]))
+    with pytest.raises(model_bench.SignError, match="gmp"):
         model_bench.block_figures(results, OPEN)
 
 

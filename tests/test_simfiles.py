@@ -6,7 +6,7 @@ import pytest
 
 TESTS = Path(__file__).resolve().parent
 sys.path.insert(0, str(TESTS.parent / "scripts"))
-from simfiles import SimFileError, parse_summary, read_wrdata  # noqa: E402
+from simfiles import SimFileError, parse_summary, read_wrdata, spice_number  # noqa: E402
 
 CASES = TESTS / "cases"
 
@@ -212,3 +212,17 @@ def test_bad_item(items):
     with pytest.raises(SimFileError, match="loop ff_cold iload=1m"):
         parse_summary(f"loop ff_cold iload=1m: {items}\n", "loop", "ff_cold", "iload=1m")
 
+
+
+# SPICE numbers
+
+@pytest.mark.parametrize("text, value", [("10m", 10e-3), ("100u", 100e-6), ("1", 1.0), ("2.5meg", 2.5e6),
+                                         ("1e-3", 1e-3), ("1.6", 1.6), ("10mA", 10e-3), ("-2p", -2e-12)])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "ten", "m", "1.2.3", "1 m"])
+def test_spice_number_refuses_garbage(text):
+    with pytest.raises(SimFileError):
+        spice_number(text)

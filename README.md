@@ -51,8 +51,8 @@ Every row of the specification from one `signoff run signoff/ponar.toml`, and th
 | startup_adaptive, I_AB over I_pass/100 | ≥ 0.5 | 0.93 | 0.76 (ss_cold) | extracted array | met |
 | sense_ratio B at 1 and 10 mA (drawn array alone) | 95 to 105 | 101.1 to 101.7 | 97.98 (ff_hot, 1 mA), 103.33 (ff_cold, 10 mA) | extracted array | met |
 | enable_off, the project's own row: output with en low at 0.1 and 10 mA | ≤ 50 mV | 2.9 mV | 13.2 mV (ff_hot, 0.1 mA) | extracted array | met |
-| model_agreement | ≤ 5° | | | model | not built |
-| routh_hurwitz | 0 | | | model | not built |
+| model_agreement: model against transistors, PM at 1 and 10 mA | ≤ 5° | 2.44° (1 mA) | 2.95° (ff_hot, 1 mA) | model, parameters from the extracted array | met |
+| routh_hurwitz: failing points from 0 to 11 mA, sink and resistor | 0 | 0 | 0 | model, parameters from the extracted array | met |
 
 The drawn array (`ponar_pass`) is 1772.4 µm² by signoff's area figure, 48.7 × 36.4 µm, and passes the kit's KLayout DRC deck, Magic's full DRC and netgen LVS.
 
@@ -60,24 +60,28 @@ The drawn array (`ponar_pass`) is 1772.4 µm² by signoff's area figure, 48.7 ×
 
 The layout picture was made by `$PYTHON_EXE layout/ponar_pass.py --png doc/ponar_pass_layout.png`.
 
-Two planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row, and tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS.
+The datasheet, doc/datasheet.md, gives every row at every corner, the main curves, the area and the changes from the published design.
+
+Three planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row. tests/faults/abl_mirror_decade.patch draws M8' ten times too wide, which raises the adaptive-loop gain that the model bench extracts, and must fail the routh_hurwitz row. tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS.
 
 signoff/pending lists what is not built or not met, with the reason, and CI prints it on every run.
 
 ## Running it
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, control, pytest, matplotlib and klayout, and the sign-off command `signoff`, which is installed on the project's machines and judges every row at every corner. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, control, pytest, matplotlib and klayout, and the sign-off command `signoff`, which is installed on the project's machines and judges every row at every corner. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
 | `make` | runs every bench once at the typical corner and prints its figures |
 | `make layout` | draws the pass array into build/gds/ponar_pass.gds |
+| `make model` | compiles the Verilog-A loop into build/model/ponar.osdi |
 | `make check` | the project's tests, the layout, then `signoff run` on every configuration in signoff/, then signoff/pending |
 | `make crossings` | every row at six corner crossings in a temporary configuration, written to doc/crossings.md, about 10 minutes on 8 cores |
 | `make devices` | the device sheet at the five corners, written to doc/device_sheet.md |
 | `make sweep` | the compensation sweep of doc/compensation_sweep.md, a few minutes |
+| `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 10 minutes; run `make signoff` first, because the results table is read from its reports |
 
-One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run takes about 10 minutes on 8 cores.
+One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run takes about 15 minutes on 8 cores.
 
 ## Layout of the repository
 
@@ -85,8 +89,9 @@ One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit for each block, `ponar_core` with the wire loads between blocks, and the top cell `ponar` |
 | `layout/` | the klayout.db script that draws the pass array |
-| `benches/` | the ngspice benches named by the rows, and the device-sheet deck |
-| `scripts/` | loop-gain, start-up, enable, device-sheet, sweep and crossing scripts |
+| `model/` | the Verilog-A loop model, compiled by OpenVAF |
+| `benches/` | the ngspice benches named by the rows, the device-sheet deck, and the datasheet's decks in benches/datasheet/ |
+| `scripts/` | the model bench and its Routh-Hurwitz check, the loop-gain, start-up and enable post scripts with their common readers, and the device-sheet, sweep, crossing and datasheet scripts |
 | `signoff/` | the two sign-off configurations (the regulator and the drawn array), the locked limits and the pending list |
-| `doc/` | design notes, plan review, device sheet, sweep and crossing tables, layout picture |
+| `doc/` | datasheet with its plots, design notes, plan review, device sheet, sweep and crossing tables, layout picture |
 | `tests/` | tests of the measurement scripts, and the planted faults in tests/faults/ |

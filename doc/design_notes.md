@@ -52,6 +52,7 @@ b = 0.75 fails the efficiency at every point and the 12 µA tail reaches 97.00 %
 | 13 | Mismatch row 1.2325 V at ss_cold and 1.2283 V at ff_hot (schematic, 30 samples). With 300 samples at ff_hot the output σ is 7.9 mV for each load (1.2307 V), and the first extracted run read 1.2371 V with its own 30 draws | The pair gave close to half the output variance and the 1/91 µm divider units a quarter (doubling each alone: 7.9 to 7.0 mV and 7.9 to 7.5 mV, schematic, 300 samples) | Pair 400/0.25 µm, M2 and M3 units 55/1 µm, divider and halver units 2/182.2 µm | σ 5.5 mV for each load at ff_hot (300 samples, schematic, 1.2229 V). The row reads 1.2275 V in the sign-off run (extracted, 30 samples). Worst PM 54.0°, undershoot 132.5 mV |
 | 14 | The first sense bench swept the gate in 1 mV steps and took 2 min 48 s at one corner on the extracted array, whose 390 devices include 148 dummies. Its first replacement, a linear servo on the gate, found a false operating point with the gate at −110 V at tt and 10 mA | a 1.8 V sweep of 1800 points; a servo with no bound on its output | A servo bounded between the rails (tanh of 1000 times the vout error), one operating point a run | 26 s for all five corners, extracted, same B as the sweep to within 0.04 |
 | 15 | The loop bench read Mp's Vdsat through `@m.xdut.xpass.xmp...`, which is gone once the array is extracted and renumbered | a device path in a figure | The loop bench prints Vsd, Vsg and Vgd of the pass device from node voltages; the saturation margin stays in the device sheet | the loop bench runs on the extracted array |
+| 16 | The first loop model read 84.9° of phase margin at tt and 10 mA against the transistors' 64.6°, with the crossover within 3 % | the paper's first-order OTA leaves out the mirror poles, and PONAR's OTA loses 15° of phase at 10 MHz in its 80/2 µm flip mirror and 55/1 µm loads | one lag pole fa in the model, set from the OTA's measured phase at 10 MHz | model_agreement 2.95° worst (ff_hot, 1 mA) |
 
 ## Drawn pass array
 
@@ -108,6 +109,59 @@ The undershoot grows by 2.6 mV with the array's own wiring and junction capacita
 | enable_off | 18.2 mV | ff_hot_rc_high, 0.1 mA | 13.2 mV |
 
 The crossing figures are from `make crossings` at commit 5ed5ae4, the sign-off figures from `signoff run signoff/ponar.toml` on the same netlists. Several rows are a little worse at a crossing than at any sign-off corner (phase margin, undershoot, accuracy, mismatch, dropout, overshoot and enable), and every one keeps its margin. The sense-ratio row belongs to the drawn array's own configuration, so it was run at the same six crossings by hand, in a temporary copy of signoff/ponar_pass.toml under build/ with the crossings as its corners (`signoff run build/crossings/ponar_pass_crossings.toml --only spec`). signoff refuses that configuration's corner set, which has no typical corner, but it ran the row: B from 97.78 (ff_hot at 1.6 V, 1 mA) to 103.34 (ff_cold with high passives, 10 mA), all within 95 to 105.
+
+## Loop model
+
+model/ponar.va is the small-signal loop of the paper's Fig. 2 ("An Output-Capacitor-Free Adaptively Biased LDO Regulator with Robust Frequency Compensation in 0.13 µm CMOS for SoC Application", Section II), compiled by OpenVAF (`make model`). The OTA drives V_AB through gm1 into ro3 and CAB, the adaptive loop appears as the negative conductance gmab = (1 − 1/K)/ro3 so that ro3 becomes ro3·K, and gmp drives Ro and CL with CM in series with R'M from the gate to the output. Two things are added to the paper's figure. The divider is carried as it is drawn (RF1, RF2, CF and the tap's own capacitance, and the pair's input capacitance at fb_amp), so the same model gives the loop, the DC gain with β = 0.25 and the supply path. And the OTA has one lag pole fa, explained below. Ro, ro3 and CAB return to vin, which is where the pass device and the flip mirror put them, and that gives the model its supply path.
+
+The model bench (`model`, scripts/model_bench.py) takes every parameter from the regulator at the corner and load that it is given, in one deck. It splits the gate net between the OTA, the pass array and the nuller, and the sense net between M5 and M6, with 0 V sources, opens the main loop above a few mHz with 1 GH and 1 F, and then runs six AC tests at the same operating point. A 1 F capacitor switched in by `alter` holds or drives the gate or the output, and another opens the adaptive loop by holding `sense`.
+
+| parameter | test | tt, 10 mA |
+|---|---|---|
+| gm1 | OTA output current into the held gate per volt on fb_amp, 1 Hz. It includes b | 373 µS |
+| fa | the single pole that gives the same OTA phase at 10 MHz | 37.1 MHz |
+| ro3, CAB | OTA and pass-gate admittance with the gate driven, the output held and the adaptive loop open; CAB less Cgd | 2.87 MΩ, 1.11 pF |
+| gmp, Cgd | current into the held output per volt on the gate, less the nuller branch | 80.7 mS, 0.51 pF |
+| R'M, CM | the nuller branch's impedance at 10 MHz | 177 Ω, 3.14 pF |
+| Ro, CL | output admittance with the gate held, less the divider, the nuller branch and the load resistor | 206 Ω, 100.3 pF |
+| RF1, RF2, CF | the divider's ratio at 1 Hz and 10 MHz with the output driven, and its admittance from fb_div | β = 0.25 |
+| K | 1/(1 − T), T the adaptive loop's return ratio at 1 Hz (Middlebrook's two injections at `sense`), main loop open | 1.066 |
+
+The figures are from `signoff sim signoff/ponar.toml model --corner tt` (extracted array). The bench then runs the Verilog-A loop and the loop bench's own deck on the transistors, both through the same probe and scripts/loopgain.py, and prints the absolute difference of the two phase margins.
+
+### Agreement with the transistors
+
+| attempt | model | worst pm_error_deg | run |
+|---|---|---|---|
+| 1 | the paper's first-order OTA (gm1, ro3, CAB alone) | 20.3° at tt, 10 mA: model 84.9°, transistors 64.6°, crossovers 14.0 and 14.4 MHz | extraction and model decks of scripts/model_bench.py run directly at tt, before the bench existed |
+| 2 | with the measured OTA response in place of gm1 (Python only) | 3.5° at tt, 10 mA | same |
+| 3 | one lag pole fa, from the OTA's phase at 10 MHz | 2.95° at ff_hot, 1 mA; 0.46 to 2.95° over the ten points | `signoff sim signoff/ponar.toml model -j 5` |
+
+The paper drops the first stage's mirror poles because they lie far above the crossover. In PONAR they do not. The OTA's short-circuit transconductance has lost 3.4° at 1 MHz, 15° at 10 MHz and 68° at 100 MHz (tt, 10 mA), because the 80/2 µm flip mirror and the 55/1 µm loads were sized for gain and matching (failures 11 and 13). At the 10 to 15 MHz crossover that is about 20° of phase, which the transistors' phase margin already carries and which is why it is 54° to 65° and not 75° to 85°. The model's crossover is 5 to 10 % below the transistors' at every point, and it reads 0.5 to 3° more margin.
+
+| corner | PM at 1 mA, model / transistors | PM at 10 mA, model / transistors | error |
+|---|---|---|---|
+| tt | 75.6° / 73.1° | 65.3° / 64.0° | 2.44°, 1.30° |
+| ss_cold | 78.7° / 76.4° | 66.5° / 65.4° | 2.29°, 1.14° |
+| ss_hot | 71.1° / 69.4° | 66.3° / 64.8° | 1.73°, 1.48° |
+| ff_cold | 80.3° / 78.8° | 64.2° / 63.8° | 1.54°, 0.46° |
+| ff_hot | 70.3° / 67.4° | 63.4° / 61.9° | 2.95°, 1.56° |
+
+### Routh-Hurwitz and the adaptive-loop gain
+
+Without SIGNOFF_ILOAD the bench extracts the parameters at 0, 0.1, 0.5 and 1 to 11 mA in 1 mA steps, once with the current sink and once with a resistor of 1.2 V/iload (27 points), builds the closed loop's characteristic polynomial from the same nodal equations as the Verilog-A module (fifth order: gate, mid, output, feedback tap and the lag node), and applies the Routh-Hurwitz sign condition (scripts/routh.py). A point also fails when the adaptive loop's return ratio is above 0.8, the limit that the second review set. The tests check the sign condition against numpy's roots on both sides of K = 0, including the paper's extended condition for K < 0 (equation 12), which the polynomial reproduces: with the tt figures the loop stays stable for K < 0 down to |K| near 1/(gm1·gmp·ro3·Ro·β).
+
+| corner | largest adaptive-loop gain, sink | same, resistor (where) | rh_failures |
+|---|---|---|---|
+| tt | 0.067 | 0.345 (11 mA) | 0 |
+| ss_cold | 0.086 | 0.720 (2 mA) | 0 |
+| ss_hot | 0.067 | 0.434 | 0 |
+| ff_cold | 0.070 | 0.254 | 0 |
+| ff_hot | 0.146 | 0.726 (11 mA) | 0 |
+
+K stays positive everywhere, between 1.03 and 1.16 with the sink. The plan's gmp/(2BD·gm3) does not describe this amplifier. M8' returns the sense current to the common tail, so a change of it reaches the gate only through the difference between the two halves of the current-mirror OTA, and with a current sink the pass current, and with it the sense current, cannot move at DC at all. With the resistor the output, and so the pass current, follows the gate, and the gain rises to 0.72 at ss_cold and 2 mA, where ro3 is still high, and 0.73 at ff_hot and 11 mA. That leaves a margin of about 10 % to 0.8, which the corner crossings were not run for.
+
+The planted fault tests/faults/abl_mirror_decade.patch draws M8' ten times too wide, so D = 0.1. In its first run (`signoff run signoff/ponar.toml --only faults`) the adaptive-loop gain with the resistor reached 2.8 (ff_cold) to 13.4 (tt), with 8 to 11 failing points a corner. At ss_cold the amplifier's output resistance with the adaptive loop open came out negative, and the bench stopped with an error there. signoff does not count a run that gives no value as the fault being caught, so the bench now counts such a point as a failing point with its reason, and keeps going.
 
 ## Open points
 
