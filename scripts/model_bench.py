@@ -362,23 +362,33 @@ def characteristic(figures, load_resistance):
 MODEL_PARAMETERS = ("gm1", "fa", "ro3", "cab", "k", "gmp", "ro", "cgd", "rm", "cm", "cl", "rf1", "rf2", "cf", "cdiv", "cin")
 
 
+def model_card(figures):
+    """The .model line of the Verilog-A loop with these block figures."""
+    values = " ".join(f"{name}={figures[name]:.6e}" for name in MODEL_PARAMETERS)
+    return f".model ponarloop ponar_loop {values}"
+
+
+def control_head(osdi):
+    """First lines of a .control block that loads the compiled model and writes wrdata files."""
+    return f"""pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8"""
+
+
 def model_deck(figures, osdi, load_resistance):
     """The Verilog-A loop with the loop bench's probe."""
-    values = " ".join(f"{name}={figures[name]:.6e}" for name in MODEL_PARAMETERS)
     load = f"rload vout 0 {load_resistance:g}\n" if load_resistance < OPEN_LOAD_OHM else ""
     return f"""* PONAR Verilog-A loop
-.model ponarloop ponar_loop {values}
+{model_card(figures)}
 vsupply vin 0 dc 0 ac 0
 n1 vin vout fb_div fb_amp ponarloop
 {load}vprobe fb_amp fb_div dc 0 ac 0
 iprobe 0 fb_div dc 0 ac 0
 
 .control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+{control_head(osdi)}
 alter vprobe acmag=1
 ac dec 40 10 10g
 let vdiv1 = v(fb_div)

@@ -37,19 +37,14 @@ NOMINAL_VIN = 1.8
 # simulations, under signoff
 
 def closed_model_deck(figures, osdi):
-    values = " ".join(f"{name}={figures[name]:.6e}" for name in model_bench.MODEL_PARAMETERS)
     return f"""* PONAR Verilog-A loop, closed: supply rejection and output impedance
-.model ponarloop ponar_loop {values}
+{model_bench.model_card(figures)}
 vsupply vin 0 dc 0 ac 1
 n1 vin vout fb fb ponarloop
 iout 0 vout dc 0 ac 0
 
 .control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+{model_bench.control_head(osdi)}
 ac dec 20 1 100meg
 let supply = v(vout)
 wrdata model_supply.txt supply
@@ -223,14 +218,8 @@ def plots(run, figures, command):
                       label=f"transistors, {load * 1e3:g} mA")
         rows.append((load, -20 * math.log10(abs(value_at(frequency, model, 1e6))),
                      -20 * math.log10(abs(value_at(frequency_t, transistor, 1e6)))))
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("supply rejection (dB)")
-    axis.set_title("Supply rejection, tt: Verilog-A model (solid) and extracted transistors (dashed)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "datasheet_psr.png")
-    plt.close(figure)
+    finish(plt, figure, axis, ("frequency (Hz)", "supply rejection (dB)"),
+           "Supply rejection, tt: Verilog-A model (solid) and extracted transistors (dashed)", "datasheet_psr.png")
 
     # line regulation
     figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
@@ -246,14 +235,9 @@ def plots(run, figures, command):
         axis.plot(supply, vout * 1e3, color=colour, linestyle="--", label=f"transistors, {load * 1e3:g} mA")
         transistor_slope = (vout[-1] - vout[0]) / (supply[-1] - supply[0])
         line_rows.append((load, slope * 1e3, transistor_slope * 1e3))
-    axis.set_xlabel("input (V)")
-    axis.set_ylabel("output (mV)")
-    axis.set_title("Line regulation, tt: model (solid) around the transistors' output at 1.8 V, transistors (dashed)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "datasheet_line.png")
-    plt.close(figure)
+    finish(plt, figure, axis, ("input (V)", "output (mV)"),
+           "Line regulation, tt: model (solid) around the transistors' output at 1.8 V, transistors (dashed)",
+           "datasheet_line.png")
 
     # load regulation
     loads = np.array(REGULATION_LOADS)
@@ -266,18 +250,22 @@ def plots(run, figures, command):
     figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
     axis.plot(loads * 1e3, model_vout * 1e3, "o-", label="model, from its output impedance at each load")
     axis.plot(current * 1e3, vout * 1e3, "--", label="transistors, DC sweep")
-    axis.set_xlabel("load (mA)")
-    axis.set_ylabel("output (mV)")
-    axis.set_title("Load regulation, tt, 1.8 V")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "datasheet_load.png")
-    plt.close(figure)
+    finish(plt, figure, axis, ("load (mA)", "output (mV)"), "Load regulation, tt, 1.8 V", "datasheet_load.png")
 
     transistor_full = float(np.interp(10e-3, current, vout))
     model_full = float(np.interp(10e-3, loads, model_vout))
     write_report(rows, line_rows, (vout[0] - model_full, vout[0] - transistor_full), list(zip(loads, impedances)), command)
+
+
+def finish(plt, figure, axis, labels, title, name):
+    axis.set_xlabel(labels[0])
+    axis.set_ylabel(labels[1])
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+    plt.close(figure)
 
 
 def write_report(psr_rows, line_rows, load_drop, impedances, command):
