@@ -4,6 +4,7 @@ Writes the table between the results markers of doc/datasheet.md.
 """
 
 import csv
+import datetime
 import json
 import subprocess
 import sys
@@ -63,11 +64,15 @@ def worst(row, numbers):
 
 
 def cell(values, digits):
+    if all(float(value).is_integer() for value in values) and digits != 4:
+        digits = 0
     return " to ".join(f"{value:.{digits}f}" for value in values)
 
 
 def digits_for(row):
     unit = row.get("unit", "")
+    if row["figure"].startswith("model."):
+        return 2
     return 4 if unit == "V" else (1 if unit in ("deg", "dB", "mV", "us", "uA") else 3)
 
 
@@ -93,7 +98,7 @@ def limit_text(row):
 def table(configurations):
     lines = ["| row | limit | " + " | ".join(CORNERS) + " | netlist | status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
-    for name, limits, config, verdict, values in configurations:
+    for name, limits, config, verdict, values, _ in configurations:
         for row in rows_of(limits, config):
             found = values.get(row["name"])
             if not found:
@@ -117,8 +122,10 @@ def run_note(configurations):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     state = f"commit {commit}" + (" with uncommitted changes" if dirty else "") if commit else "an unknown commit"
-    runs = ", ".join(f"`signoff run signoff/{name}.toml` (SIGNOFF {verdict})" for name, _, _, verdict, _ in configurations)
-    return (f"From {runs}, on {state}, read from build/signoff/NAME/spec/values.csv. Each cell is the value nearest "
+    runs = ", ".join(f"`signoff run signoff/{name}.toml` (SIGNOFF {verdict}, report written {written})"
+                     for name, _, _, verdict, _, written in configurations)
+    return (f"From {runs}, read from build/signoff/NAME/spec/values.csv when this table was generated at {state}. "
+            "Each cell is the value nearest "
             "the limit at that corner over the row's loads and supplies (and, for the mismatch row, its 3σ bounds "
             "over 30 samples). The transistor rows simulate the extracted pass array with the other blocks from "
             "their schematics, which signoff's own table calls \"schematic\".")
@@ -134,7 +141,8 @@ def main():
         verdict = json.loads(report.read_text()).get("verdict")
         if not verdict:
             raise ResultsError(f"{report} has no verdict")
-        configurations.append((name, limits, config, verdict, read_values(folder / "spec" / "values.csv")))
+        written = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        configurations.append((name, limits, config, verdict, read_values(folder / "spec" / "values.csv"), written))
     text = DATASHEET.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise ResultsError(f"{DATASHEET}: expected one pair of results markers")

@@ -56,6 +56,12 @@ def test_missing_file_fails(tmp_path):
 
 def test_row_without_values_fails():
     configurations = [("ponar", Path(__file__).resolve().parents[1] / "signoff" / "ponar.limits.toml",
-                       Path(__file__).resolve().parents[1] / "signoff" / "ponar.toml", "OPEN", {})]
+                       Path(__file__).resolve().parents[1] / "signoff" / "ponar.toml", "OPEN", {}, "2026-12-24 06:54 UTC")]
     with pytest.raises(results.ResultsError):
         results.table(configurations)
+
+
+def test_counts_print_without_decimals():
+    assert results.cell((0.0,), 3) == "0"
+    assert results.cell((1.5,), 1) == "1.5"
+    assert results.cell((1.2, 1.21), 4) == "1.2000 to 1.2100"

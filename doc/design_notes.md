@@ -159,7 +159,7 @@ Without SIGNOFF_ILOAD the bench extracts the parameters at 0, 0.1, 0.5 and 1 to 
 | ff_cold | 0.070 | 0.254 | 0 |
 | ff_hot | 0.146 | 0.726 (11 mA) | 0 |
 
-K stays positive everywhere, between 1.03 and 1.16 with the sink. The plan's gmp/(2BD·gm3) does not describe this amplifier. M8' returns the sense current to the common tail, so a change of it reaches the gate only through the difference between the two halves of the current-mirror OTA, and with a current sink the pass current, and with it the sense current, cannot move at DC at all. With the resistor the output, and so the pass current, follows the gate, and the gain rises to 0.72 at ss_cold and 2 mA, where ro3 is still high, and 0.73 at ff_hot and 11 mA. That leaves a margin of about 10 % to 0.8, which the corner crossings were not run for.
+K stays positive everywhere, between 1.03 and 1.17 with the sink. The plan's gmp/(2BD·gm3) does not describe this amplifier. M8' returns the sense current to the common tail, so a change of it reaches the gate only through the difference between the two halves of the current-mirror OTA, and with a current sink the pass current, and with it the sense current, can move at DC only by the divider's share and through the sense ratio's dependence on the output. With the resistor the output, and so the pass current, follows the gate, and the gain rises to 0.72 at ss_cold and 2 mA, where ro3 is still high, and 0.73 at ff_hot and 11 mA. That leaves a margin of about 10 % to 0.8. The model bench was also run at two supply crossings (`signoff sim signoff/ponar.toml model --corner ff_hot --at vdd=1.6`, and ss_cold at 1.95 V): the largest resistor-load gains were 0.62 and 0.33, no point failed, and pm_error_deg was 3.00° and 1.53° at most. The four crossings with swapped passives were not run for the model bench.
 
 The planted fault tests/faults/abl_mirror_decade.patch draws M8' ten times too wide, so D = 0.1. In its first run (`signoff run signoff/ponar.toml --only faults`) the adaptive-loop gain with the resistor reached 2.8 (ff_cold) to 13.4 (tt), with 8 to 11 failing points a corner. At ss_cold the amplifier's output resistance with the adaptive loop open came out negative, and the bench stopped with an error there. signoff does not count a run that gives no value as the fault being caught, so the bench now counts such a point as a failing point with its reason, and keeps going.
 
@@ -167,7 +167,8 @@ The planted fault tests/faults/abl_mirror_decade.patch draws M8' ten times too w
 
 No row of the specification that the transistors carry is missed, on the extracted array or at the crossings. These points are known and no row judges them:
 
-- The 0 to 1 mA step of the function bench, 100 ns edge from zero load, dips by 370 mV at tt and 453 mV at ff_hot (`zero_load_step_mv`, extracted, sign-off run). At zero load the tail is 8 µA and the crossover 0.4 to 0.7 MHz, so the loop is slow to pick up the first milliampere. The slew-enhancement path of later work is the fix.
+- The 0 to 1 mA step of the function bench, 100 ns edge from zero load, dips by 370 mV at tt and 453 mV at ff_hot (`zero_load_step_mv`, extracted, sign-off run). A 0 to 10 mA step from zero load dips by 572 to 937 mV, the worst at ss_hot, and the release from 10 mA to zero overshoots by up to 281 mV (`make datasheet`, bench load_step_zero, extracted, every corner). At zero load the tail is 8 µA and the crossover 0.4 to 0.7 MHz, so the loop is slow to pick up the first milliamperes. The slew-enhancement path of later work is the fix.
+- The output noise is 1.1 to 1.3 µV/√Hz at 1 kHz, and about half of its power is the flicker noise of the OTA's output mirrors M3 and M3' (`.noise` estimate, tt, `make datasheet`). No row judges it, and the clock and data recovery domain's own budget for it is not known here.
 - The efficiency margin is 0.05 % at ff_hot (97.050 %, about 5 µA). Holding B near 100 there cost about 0.04 %. D is 1.11 at ff_hot (`iab_ratio`), most likely because M7 and M8' have more voltage across them than M6 and M8 there (not measured device by device), and that excess is where the margin could be found. M8 and M8' at L = 0.5 µm gave 97.07 % for 5 mV more undershoot (plain); a turn-round at 1/20 gave 97.43 % but 139 mV of undershoot on the old netlists. Neither was taken.
 - The sense-ratio row has no mismatch samples. With 300 samples at tt and 10 mA on the extracted array, B spreads from 95.5 to 113.2 with σ 2.9, `casc` with σ 10 mV and M4's drain offset with σ 9 mV (`signoff sim signoff/ponar_pass.toml sense --corner tt --samples 300`). Most of it is expected from M4, whose two units have 2.2 µm² of gate between them, and from TA's two 0.18 µm² units; the spread was not split further. The adaptive current and the efficiency move with it, and no row judges that either.
 - M9 still runs near triode at ss_cold (0.21 V). In a trial with an ideal sink in its place it moved B by about 2 at 10 mA there (plain), which the sense-ratio row includes.
