@@ -81,7 +81,7 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `make sweep` | the compensation sweep of doc/compensation_sweep.md, a few minutes |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 10 minutes; run `make signoff` first, because the results table is read from its reports |
 
-One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run takes about 15 minutes on 8 cores.
+One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run takes about 13 minutes on 8 cores.
 
 ## Layout of the repository
 
