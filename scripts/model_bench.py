@@ -82,7 +82,7 @@ def probed_core(text):
     for index, line in enumerate(lines):
         words = line.split()
         if index == heads[0]:
-            out.append(" ".join(["*"] if False else [".subckt", "ponar_core_probed"] + words[2:] + list(EXTRA_PORTS)))
+            out.append(" ".join([".subckt", "ponar_core_probed"] + words[2:] + list(EXTRA_PORTS)))
             continue
         if words and words[0].lower().startswith("x"):
             name = words[0].lower()
