@@ -21,7 +21,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from loopgain import margins, return_ratio  # noqa: E402
+from loopgain import ProbeError, margins, read_loop  # noqa: E402
 from simfiles import SimFileError, parse_summary, read_wrdata, spice_number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -438,11 +438,10 @@ def command_pattern(runs):
 def loop_section(runs, netlists, typical):
     rows, curves = [], []
     for run in runs:
-        frequency, voltages = wave(run, "loop_voltage.txt", ["vdiv1", "vamp1"], complex_values=True)
-        frequency_i, currents = wave(run, "loop_current.txt", ["iprobe2"], complex_values=True)
-        if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
-            raise DatasheetError(f"{run.name}: the two injection runs have different sweeps")
-        loop = return_ratio(voltages["vdiv1"], voltages["vamp1"], currents["iprobe2"])
+        try:
+            frequency, loop = read_loop(run.folder())
+        except ProbeError as error:
+            raise DatasheetError(f"{run.name}: {error}") from None
         dc_sign, dc_gain, crossover, pm, gm = margins(frequency, loop)
         if not np.isfinite(crossover):
             raise DatasheetError(f"{run.name}: the loop gain never crosses 0 dB")

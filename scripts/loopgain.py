@@ -67,12 +67,17 @@ def read_run(path, names):
         raise ProbeError(str(error)) from None
 
 
-def main(folder):
+def read_loop(folder):
+    """(frequency, return ratio) from the two injection runs that the loop probe left in folder."""
     frequency, voltages = read_run(Path(folder, "loop_voltage.txt"), ["vdiv1", "vamp1"])
     frequency_i, currents = read_run(Path(folder, "loop_current.txt"), ["iprobe2"])
     if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
-        raise ProbeError("the two injection runs have different sweeps")
-    loop = return_ratio(voltages["vdiv1"], voltages["vamp1"], currents["iprobe2"])
+        raise ProbeError(f"{folder}: the two injection runs have different sweeps")
+    return frequency, return_ratio(voltages["vdiv1"], voltages["vamp1"], currents["iprobe2"])
+
+
+def main(folder):
+    frequency, loop = read_loop(folder)
     dc_sign, dc_gain_db, crossover, pm, gm = margins(frequency, loop)
     print(f"dc_sign = {dc_sign}")
     print(f"dc_gain_db = {dc_gain_db:.4f}")

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopgain  # noqa: E402
 import routh  # noqa: E402
-from simfiles import SimFileError, read_wrdata, spice_number  # noqa: E402
+from simfiles import SimFileError, parse_wrdata, spice_number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "ip" / "ponar_core.spice"
@@ -33,6 +33,9 @@ SWEEP_LOADS = (0, 1e-4, 5e-4, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3, 7e-3, 8e-3, 9e
 ABL_GAIN_LIMIT = 0.8
 NOMINAL = 1.2
 OPEN_LOAD_OHM = 1e12
+
+# frequency scale of the loop polynomial
+OMEGA = 2 * math.pi * 1e7
 
 # frequencies read from the extraction sweep (ac dec 5 1 1g)
 F_LOW = 1.0
@@ -160,8 +163,7 @@ def extraction_deck(header, netlist, core, points):
     ]
     for kind, load in points:
         sink = load if kind == "sink" else 0.0
-        resistance = NOMINAL / load if kind == "resistor" and load > 0 else OPEN_LOAD_OHM
-        lines += [f"echo point {kind} {load:g}", f"alter iload dc = {sink:g}", f"alter rload = {resistance:g}", "op",
+        lines += [f"echo point {kind} {load:g}", f"alter iload dc = {sink:g}", f"alter rload = {load_resistance(kind, load):g}", "op",
                   "print v(vout) v(gate) v(sense)"]
         for test, (shorts, drives, names) in TESTS.items():
             for element in SHORTS:
@@ -201,14 +203,11 @@ def read_blocks(path, names, count):
     blocks = []
     for number, start in enumerate(starts):
         end = starts[number + 1] if number + 1 < len(starts) else len(lines)
-        part = Path(path.parent, f".{path.stem}_{number}.txt")
-        part.write_text("\n".join(lines[start:end]) + "\n")
         try:
-            blocks.append(read_wrdata(part, names, complex_values=True, min_rows=9))
+            blocks.append(parse_wrdata(lines[start:end], names, f"{path}, block {number + 1}", complex_values=True,
+                                       min_rows=9))
         except SimFileError as error:
             raise ModelError(str(error)) from None
-        finally:
-            part.unlink()
     return blocks
 
 
@@ -335,9 +334,6 @@ def open_loop(figures, load_resistance, frequency):
     return np.array(ratio)
 
 
-OMEGA = 2 * math.pi * 1e7
-
-
 def determinant(matrix):
     """Determinant of a matrix of polynomials given as ascending coefficient sequences."""
     size = len(matrix)
@@ -415,11 +411,7 @@ def transistor_deck(header, netlist, load):
 
 
 def phase_margin(folder):
-    frequency, voltages = read_wrdata(Path(folder, "loop_voltage.txt"), ["vdiv1", "vamp1"], complex_values=True)
-    frequency_i, currents = read_wrdata(Path(folder, "loop_current.txt"), ["iprobe2"], complex_values=True)
-    if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
-        raise ModelError(f"{folder}: the two injection runs have different sweeps")
-    loop = loopgain.return_ratio(voltages["vdiv1"], voltages["vamp1"], currents["iprobe2"])
+    frequency, loop = loopgain.read_loop(folder)
     dc_sign, dc_gain_db, crossover, pm, gm = loopgain.margins(frequency, loop)
     if not math.isfinite(pm):
         raise ModelError(f"{folder}: no phase margin (DC gain {dc_gain_db:.1f} dB)")
@@ -543,6 +535,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, SimFileError, routh.RouthError, KeyError, OSError) as error:
+    except (ModelError, SimFileError, loopgain.ProbeError, routh.RouthError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

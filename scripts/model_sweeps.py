@@ -175,13 +175,13 @@ def integrate_load(loads, impedances, start):
 # the datasheet part, outside signoff
 
 def write_config(folder):
-    text = CONFIG.read_text()
-    marker = "# Enable under load"
-    if marker not in text:
-        raise ModelError("signoff/ponar.toml has changed: no enable section to insert before")
-    bench = f'[[bench]]\nname = "{BENCH}"\ncommand = "python3 scripts/model_sweeps.py"\ncell = ["ponar_pass", "ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider"]\n\n'
+    bench = ('[[bench]]\n'
+             f'name = "{BENCH}"\n'
+             'command = "python3 scripts/model_sweeps.py"\n'
+             'cell = ["ponar_pass", "ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider"]\n')
     config = folder / "model_sweeps.toml"
-    config.write_text(text.replace(marker, bench + marker))
+    config.write_text(f"# written by scripts/model_sweeps.py: {CONFIG.relative_to(ROOT)} with its bench\n"
+                      f"{CONFIG.read_text().rstrip()}\n\n{bench}")
     return config
 
 

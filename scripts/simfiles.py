@@ -41,32 +41,37 @@ def read_wrdata(path, names, complex_values=False, min_rows=10, scale_name=None)
     path = Path(path)
     if not path.is_file():
         raise SimFileError(f"{path} is missing")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    return parse_wrdata(path.read_text().split("\n"), names, path, complex_values, min_rows, scale_name)
+
+
+def parse_wrdata(lines, names, source, complex_values=False, min_rows=10, scale_name=None):
+    """read_wrdata on lines already read; source names them in errors."""
+    lines = [line for line in lines if line.strip()]
     if not lines:
-        raise SimFileError(f"{path}: the file is empty")
+        raise SimFileError(f"{source}: the file is empty")
 
     # header
     header = lines[0].split()
     if len(header) < 2 or any(_is_number(word) for word in header):
-        raise SimFileError(f"{path}: unreadable header {lines[0].strip()!r}")
+        raise SimFileError(f"{source}: unreadable header {lines[0].strip()!r}")
     if scale_name is not None and header[0] != scale_name:
-        raise SimFileError(f"{path}: the first column is {header[0]}, not {scale_name}")
+        raise SimFileError(f"{source}: the first column is {header[0]}, not {scale_name}")
 
     # table
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if len(words) != len(header):
-            raise SimFileError(f"{path}: ragged table, line {number} has {len(words)} values for {len(header)} columns")
+            raise SimFileError(f"{source}: ragged table, line {number} has {len(words)} values for {len(header)} columns")
         try:
             rows.append([float(word) for word in words])
         except ValueError as error:
-            raise SimFileError(f"{path}: unreadable number on line {number} ({error})") from None
+            raise SimFileError(f"{source}: unreadable number on line {number} ({error})") from None
     if len(rows) < min_rows:
-        raise SimFileError(f"{path}: short table, {len(rows)} rows where at least {min_rows} are needed")
+        raise SimFileError(f"{source}: short table, {len(rows)} rows where at least {min_rows} are needed")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
-        raise SimFileError(f"{path}: a value is not finite")
+        raise SimFileError(f"{source}: a value is not finite")
 
     # columns
     columns = {}
@@ -74,20 +79,20 @@ def read_wrdata(path, names, complex_values=False, min_rows=10, scale_name=None)
         where = [index for index, word in enumerate(header) if word == name and index > 0]
         if complex_values:
             if len(where) != 2 or where[1] != where[0] + 1:
-                raise SimFileError(f"{path}: no real and imaginary columns for {name}")
+                raise SimFileError(f"{source}: no real and imaginary columns for {name}")
             columns[name] = table[:, where[0]] + 1j * table[:, where[1]]
         else:
             if len(where) != 1:
-                raise SimFileError(f"{path}: {len(where)} columns named {name} where one was expected")
+                raise SimFileError(f"{source}: {len(where)} columns named {name} where one was expected")
             columns[name] = table[:, where[0]]
 
     # scale
     scale = table[:, 0]
     steps = np.diff(scale)
     if complex_values and np.any(steps <= 0):
-        raise SimFileError(f"{path}: {header[0]} does not rise strictly")
+        raise SimFileError(f"{source}: {header[0]} does not rise strictly")
     if np.any(steps < 0) or scale[-1] <= scale[0]:
-        raise SimFileError(f"{path}: {header[0]} does not rise")
+        raise SimFileError(f"{source}: {header[0]} does not rise")
     return scale, columns
 
 
