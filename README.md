@@ -8,7 +8,7 @@ PONAR is a capacitor-free low-dropout regulator for SKY130 that supplies 1.2 V a
               │     └──fb (vout/4)─────┘   │ tail             │ sense
               │                            │                  ▼
               │                        ponar_abl ◄────────────┘
-              │                        (M6, M7, M8, M8', M9)
+              │                        (M6, M7, M7c, M8, M8', M9)
               │                            │ i9
               │                            ▼
             vout ◄──── ponar_nuller (CM, RM ∥ TM, TA, RA) ◄──── gate
@@ -29,29 +29,29 @@ The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' ret
 
 ## Results
 
-Every row of the specification from one `signoff run signoff/ponar.toml`, and the sense ratio from one `signoff run signoff/ponar_pass.toml`. The pass array is drawn and extracted (capacitance only), and every bench of both runs simulates the extracted array with the other four blocks from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch row, over 30 fixed-seed samples at each corner. doc/design_notes.md compares every row with an all-schematic run, and doc/crossings.md gives the same rows at six corner crossings.
+Every row of the specification from one `signoff run signoff/ponar.toml`, and the sense ratio from one `signoff run signoff/ponar_pass.toml`, both from `.ci/run` on a clean clone of commit 4a1d7bc. The pass array is drawn and extracted (capacitance only), and every bench of both runs simulates the extracted array with the other four blocks from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch row, over 30 fixed-seed samples at each corner. doc/design_notes.md compares every row with an all-schematic run, and doc/crossings.md gives the same rows at six corner crossings.
 
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
 | function_typical: output error, enable and load sequence | ≤ 3 % | 0.16 % | | extracted array | met |
 | function | ≤ 3 % | 0.16 % | 0.63 % (ss_hot) | extracted array | met |
 | phase_margin at 0, 0.1, 1, 10 mA | ≥ 45° | 55.2° (0 mA) | 54.0° (ss_cold, 0 mA) | extracted array | met |
-| gain_margin at 0, 0.1, 1, 10 mA | ≥ 10 dB | 19.6 dB (0.1 mA) | 15.9 dB (ff_cold, 0.1 mA) | extracted array | met |
-| undershoot, 1 to 10 mA in 100 ns at 1.6 V | ≤ 150 mV | 100.9 mV | 132.5 mV (ss_hot) | extracted array | met |
-| undershoot_stretch | ≤ 60 mV | 100.9 mV | 132.5 mV (ss_hot) | extracted array | missed, stretch |
-| vout_accuracy at 0 and 10 mA, 1.6 and 1.95 V | 1.164 to 1.236 V | 1.1984 V | 1.2028 V (ff_hot) | extracted array | met |
-| vout_mismatch, mean ± 3σ | 1.164 to 1.236 V | 1.1752 to 1.2248 V | 1.174 V (ss_cold), 1.2275 V (ff_hot) | extracted array | met |
+| gain_margin at 0, 0.1, 1, 10 mA | ≥ 10 dB | 19.8 dB (0.1 mA) | 16.1 dB (ff_cold, 0.1 mA) | extracted array | met |
+| undershoot, 1 to 10 mA in 100 ns at 1.6 V | ≤ 150 mV | 102.4 mV | 135.0 mV (ss_hot) | extracted array | met |
+| undershoot_stretch | ≤ 60 mV | 102.4 mV | 135.0 mV (ss_hot) | extracted array | missed, stretch |
+| vout_accuracy at 0 and 10 mA, 1.6 and 1.95 V | 1.164 to 1.236 V | 1.1984 V | 1.2029 V (ff_hot) | extracted array | met |
+| vout_mismatch, mean ± 3σ | 1.164 to 1.236 V | 1.1750 to 1.2250 V | 1.1736 V (ff_cold), 1.2276 V (ff_hot) | extracted array | met |
 | dropout at 10 mA | ≤ 300 mV | 90.7 mV | 127.9 mV (ss_cold) | extracted array | met |
 | psr at 1 MHz, 10 mA | ≥ 18 dB | 23.9 dB | 21.7 dB (ss_hot) | extracted array | met |
 | psr_stretch | ≥ 28 dB | 23.9 dB | 21.7 dB (ss_hot) | extracted array | missed, stretch |
-| efficiency at 10 mA | ≥ 97 % | 97.32 % | 97.05 % (ff_hot) | extracted array | met |
+| efficiency at 10 mA | ≥ 97 % | 97.33 % | 97.13 % (ff_hot) | extracted array | met |
 | quiescent_current at 0 mA, tt only | ≤ 90 µA | 25.8 µA | | extracted array | met |
-| startup_settle, 10 µs ramp, 0 and 10 mA | ≤ 20 µs | 11.3 µs (10 mA) | 14.6 µs (ss_cold, 10 mA) | extracted array | met |
+| startup_settle, 10 µs ramp, 0 and 10 mA | ≤ 20 µs | 11.4 µs (10 mA) | 15.0 µs (ss_cold, 10 mA) | extracted array | met |
 | startup_overshoot | ≤ 1.32 V | 1.213 V | 1.265 V (ff_hot, 0 mA) | extracted array | met |
-| startup_adaptive, I_AB over I_pass/100 | ≥ 0.5 | 0.93 | 0.76 (ss_cold) | extracted array | met |
+| startup_adaptive, I_AB over I_pass/100 | ≥ 0.5 | 0.92 | 0.76 (ss_cold) | extracted array | met |
 | sense_ratio B at 1 and 10 mA (drawn array alone) | 95 to 105 | 101.1 to 101.7 | 97.98 (ff_hot, 1 mA), 103.33 (ff_cold, 10 mA) | extracted array | met |
 | enable_off, the project's own row: output with en low at 0.1 and 10 mA | ≤ 50 mV | 2.9 mV | 13.2 mV (ff_hot, 0.1 mA) | extracted array | met |
-| model_agreement: model against transistors, PM at 1 and 10 mA | ≤ 5° | 2.44° (1 mA) | 2.95° (ff_hot, 1 mA) | model, parameters from the extracted array | met |
+| model_agreement: model against transistors, PM at 1 and 10 mA | ≤ 5° | 2.52° (1 mA) | 3.04° (ff_hot, 1 mA) | model, parameters from the extracted array | met |
 | routh_hurwitz: failing points from 0 to 11 mA, sink and resistor | 0 | 0 | 0 | model, parameters from the extracted array | met |
 
 The drawn array (`ponar_pass`) is 1772.4 µm² by signoff's area figure, 48.7 × 36.4 µm, and passes the kit's KLayout DRC deck, Magic's full DRC and netgen LVS.
@@ -81,7 +81,7 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `make sweep` | the compensation sweep of doc/compensation_sweep.md, a few minutes |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 10 minutes; run `make signoff` first, because the results table is read from its reports |
 
-One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run takes about 13 minutes on 8 cores.
+One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 24 minutes on 8 cores at commit 4a1d7bc, with one other simulation running beside it, and about 13 minutes before that alone.
 
 ## Layout of the repository
 

@@ -53,6 +53,7 @@ b = 0.75 fails the efficiency at every point and the 12 µA tail reaches 97.00 %
 | 14 | The first sense bench swept the gate in 1 mV steps and took 2 min 48 s at one corner on the extracted array, whose 390 devices include 148 dummies. Its first replacement, a linear servo on the gate, found a false operating point with the gate at −110 V at tt and 10 mA | a 1.8 V sweep of 1800 points; a servo with no bound on its output | A servo bounded between the rails (tanh of 1000 times the vout error), one operating point a run | 26 s for all five corners, extracted, same B as the sweep to within 0.04 |
 | 15 | The loop bench read Mp's Vdsat through `@m.xdut.xpass.xmp...`, which is gone once the array is extracted and renumbered | a device path in a figure | The loop bench prints Vsd, Vsg and Vgd of the pass device from node voltages; the saturation margin stays in the device sheet | the loop bench runs on the extracted array |
 | 16 | The first loop model read 84.9° of phase margin at tt and 10 mA against the transistors' 64.6°, with the crossover within 3 % | the paper's first-order OTA leaves out the mirror poles, and PONAR's OTA loses 15° of phase at 10 MHz in its 80/2 µm flip mirror and 55/1 µm loads | one lag pole fa in the model, set from the OTA's measured phase at 10 MHz | model_agreement 2.95° worst (ff_hot, 1 mA) |
+| 17 | D of 1.107 at ff_hot and 10 mA (`iab_ratio`), 97.050 % efficiency there, a margin of about 5 µA | Measured device by device at 10 mA (settled transient, schematic blocks, a temporary configuration under build/): the turn-round M7 had its drain on the M8 node, 0.47 V above M6's drain on ff_hot, and barrier lowering gave it 7.6 % more current than M6/10. M8' had 0.22 V more across it than M8 and added 3.1 %. On ss_cold both go the other way (M7 −6.8 %, M8' −17 %), and the sense current itself is right at every corner (I6 97 to 100 µA) | A cascode M7c on M7, the unit of M7, biased from about M8/10 through replicas of M7c and M6, so that M7's drain sits within 30 mV of `sense`. The bias has a state with no current at all, so a long diode M7s from the M8 node starts it | D 1.042 and 97.134 % at ff_hot (about 14 µA of margin); undershoot at ss_hot 132.5 to 135.0 mV, because D at 1 mA on ss_hot also falls (1.060 to 1.013) and the adaptive tail is smaller; PM unchanged |
 
 ## Drawn pass array
 
@@ -169,14 +170,28 @@ No row of the specification that the transistors carry is missed, on the extract
 
 - The 0 to 1 mA step of the function bench, 100 ns edge from zero load, dips by 370 mV at tt and 453 mV at ff_hot (`zero_load_step_mv`, extracted, sign-off run). A 0 to 10 mA step from zero load dips by 572 to 937 mV, the worst at ss_hot, and the release from 10 mA to zero overshoots by up to 281 mV (`make datasheet`, bench load_step_zero, extracted, every corner). At zero load the tail is 8 µA and the crossover 0.4 to 0.7 MHz, so the loop is slow to pick up the first milliamperes. The slew-enhancement path of later work is the fix.
 - The output noise is 1.1 to 1.3 µV/√Hz at 1 kHz, and about half of its power is the flicker noise of the OTA's output mirrors M3 and M3' (`.noise` estimate, tt, `make datasheet`). No row judges it, and the clock and data recovery domain's own budget for it is not known here.
-- The efficiency margin is 0.05 % at ff_hot (97.050 %, about 5 µA). Holding B near 100 there cost about 0.04 %. D is 1.11 at ff_hot (`iab_ratio`), most likely because M7 and M8' have more voltage across them than M6 and M8 there (not measured device by device), and that excess is where the margin could be found. M8 and M8' at L = 0.5 µm gave 97.07 % for 5 mV more undershoot (plain); a turn-round at 1/20 gave 97.43 % but 139 mV of undershoot on the old netlists. Neither was taken.
+- The efficiency margin at ff_hot is about 14 µA (97.134 %) after failure 17, where it was 5 µA. The rest of D's error there is M8' (+3.3 %, its drain on the tail has 0.22 V more than M8's diode) and about 1.2 % in M7 that does not come from drain voltage. Matching M8's drain to the tail would need a bias that tracks the tail, which no port of `ponar_abl` carries, so it was not tried. With en low the start-up diode M7s passes 0.23 µA on ff_hot, and no row judges that current. Over 30 fixed-seed samples at ff_hot and 10 mA the efficiency spreads from 96.914 to 97.276 % (σ 0.099 %, nominal 97.134 %), where it spread from 96.79 to 97.19 % (σ 0.096 %) before failure 17 (`signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`, extracted array). No row takes the efficiency over mismatch yet, and some samples still read below 97 %.
 - The sense-ratio row has no mismatch samples. With 300 samples at tt and 10 mA on the extracted array, B spreads from 95.5 to 113.2 with σ 2.9, `casc` with σ 10 mV and M4's drain offset with σ 9 mV (`signoff sim signoff/ponar_pass.toml sense --corner tt --samples 300`). Most of it is expected from M4, whose two units have 2.2 µm² of gate between them, and from TA's two 0.18 µm² units; the spread was not split further. The adaptive current and the efficiency move with it, and no row judges that either.
 - M9 still runs near triode at ss_cold (0.21 V). In a trial with an ideal sink in its place it moved B by about 2 at 10 mA there (plain), which the sense-ratio row includes.
 - The mismatch row takes, for each sample, whichever of the zero-load and full-load outputs lies farther from 1.2 V, because the row allows one value a sample, so its σ is wider than either load's own. With 30 samples the row also moves by several millivolts whenever a device is added anywhere, because the draws shift: an inert extra PMOS on vin moved it by 4.4 mV. The 300-sample figure (1.2229 V) is the better estimate of the margin.
 
+### Attempts at D on ff_hot
+
+Each line ran `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m`, `startup --corner ff_hot` and `--corner ss_cold --at iload=10m`, `load_step --corner ss_hot --at vdd=1.6`, and `loop --corner ss_cold --at iload=0` and `--corner ff_hot --at iload=10m`, on edited copies of `ip/ponar_abl.spice`. Lines 1 and 2 ran with `--schematic`, the others with the extracted array.
+
+| # | change | efficiency ff_hot | D ff_hot / ss_cold | undershoot ss_hot | PM ss_cold 0 mA / ff_hot 10 mA |
+|---|---|---|---|---|---|
+| 0 | as before | 97.050 % | 1.107 / 0.759 | 132.5 mV | 54.0° / 61.9° |
+| 1 | M6, M7 and M9 at L = 1 µm, W doubled | 97.071 % | 1.086 / 0.785 | 132.7 mV | 53.4° / 61.5° |
+| 2 | cascode on M7, its drain 0.10 to 0.15 V below `sense` | 97.170 % | 1.022 / 0.757 | 133.8 mV | 54.3° / 62.4° |
+| 3 | cascode with M7's drain matched to `sense`, start-up device 0.5/0.5 µm into M7's drain | 97.134 % | 1.042 / 0.758 | 134.9 mV | 54.0° / 62.3° |
+| 4 | as 3, start-up device 0.42/4 µm into the bias (taken) | 97.134 % | 1.042 / 0.758 | 135.0 mV | 54.0° / 62.3° |
+
+Line 1 left most of M7's error in place and raised M9's current from 4.6 to 5.07 µA, which would move the nulling bias. Line 2 buys more efficiency for more undershoot, because the two trade through D at 1 mA. In line 3 the start-up device carried up to 80 % of M7's current at ff_hot and 1 mA. With the taken version the ss_cold start-up settles in 14.99 µs (14.64 µs before) and peaks at 1.1996 V, and the gain margin reads 26.5 dB at ss_cold and 0 mA and 19.0 dB at ff_hot and 10 mA (extracted). With `--schematic`, the enable bench reads 13.25 mV (ff_hot, 0.1 mA), the function bench 0.628 % (ss_hot), start-up settles at both loads on every corner with 1.264 V at most (ff_hot, 0 mA), and the model bench finds no Routh-Hurwitz failure at ff_hot and ss_cold, with the largest resistor-load adaptive-loop gain 0.687 and 0.7245 (0.720 before). The whole sign-off run with the change is in the results tables of the README and the datasheet.
+
 ## Stretch rows
 
-The stretch rows gate nothing and are printed by every sign-off run. They now read 132.5 mV and 21.7 dB at ss_hot (extracted array, sign-off run). No new attempt at either was made with the drawn array. The attempts so far:
+The stretch rows gate nothing and are printed by every sign-off run. They now read 135.0 mV and 21.7 dB at ss_hot (extracted array, `.ci/run` at commit 4a1d7bc; 132.5 mV before failure 17, sign-off run). No new attempt at either was made with the drawn array. The attempts so far:
 
 | row | attempt | figure | run |
 |---|---|---|---|
