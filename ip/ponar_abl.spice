@@ -1,6 +1,6 @@
 * ponar_abl: adaptive-bias mirror loop
 
-.subckt ponar_abl vin vss sense tail i9 en
+.subckt ponar_abl vin vss sense tail i9 en ibias
 * sense diode, 100 uA at 10 mA
 xm6 sense sense vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.8 ps=72.96
 
@@ -9,22 +9,17 @@ xm6 sense sense vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 
 xm7 n7 sense vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * M7 cascode, same unit as M7
-* It holds M7's drain within 30 mV of sense. Without it the M8 node sat 0.47 V above sense on
-* ff_hot, and barrier lowering put 7.6 % into D. On ss_cold the M8 node is below sense and M7c
-* sits in triode.
+* It holds M7's drain 0.10 to 0.15 V below sense at 10 mA. With its drain on the M8 node, 0.47 V
+* above sense on ff_hot, barrier lowering put 7.6 % into D. On ss_cold the M8 node is below sense
+* and M7c sits in triode.
 xm7c pdiode nb n7 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* start-up of the cascode bias, which has no current until M8 conducts
-* Below 1 nA from 1 mA up and 20 nA at zero load on ff_hot. L = 4 because it passes 0.23 uA
-* there with en low.
-xm7s pdiode pdiode nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* cascode bias: about M8/10 into replicas of M7c and M6 at their current densities
-* 0.5/0.5 passes about 1 uA at 10 mA (narrow-width gain)
-xmr0 nb pdiode vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 1 square at 1 uA, as M7c
+* cascode bias: ibias/10 into replicas of M7c and M6
+* Taken from the ibias diode, so it has no zero-current state and turns off with en low. The
+* replicas run at a fifth of M7's density at 10 mA. That sets M7's drain below sense, and the
+* current M7 loses there offsets most of what the drain voltage of M8' adds to D.
+xmr0 nb ibias vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr1 nb nb nx vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 1 square at 1 uA, as M6
 xmr2 nx nx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 xm8 pdiode pdiode vin vin sky130_fd_pr__pfet_01v8 w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58

@@ -3,7 +3,7 @@
 .subckt ponar_core vin vout vss vref ibias en fb_div fb_amp
 xpass vin gate vout sense casc ponar_pass
 xota vin vss ref_half fb_amp gate tail ibias en ponar_ota
-xabl vin vss sense tail i9 en ponar_abl
+xabl vin vss sense tail i9 en ibias ponar_abl
 xnull gate vout casc i9 ponar_nuller
 xdiv vout vref fb_div ref_half vss ponar_divider
 
