@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function loop load_step dc dropout psr quiescent startup enable model
 JOBS ?= $(shell nproc)
 
-.PHONY: all typical check test signoff pending layout model devices sweep crossings datasheet clean
+.PHONY: all typical check test signoff pending layout model devices sweep crossings slew_margin datasheet clean
 
 all: typical
 
@@ -55,6 +55,10 @@ sweep: model
 # every bench at the corner crossings, outside CI
 crossings: layout model
 	$(PYTHON) scripts/crossings.py
+
+# phase margin with and without the slew-enhancement path, outside CI
+slew_margin: layout model
+	$(PYTHON) scripts/slew_margin.py
 
 # datasheet plots and generated tables in doc/, about 10 minutes on 3 cores. The results table
 # is read from the last signoff run of each configuration, so make signoff comes first.

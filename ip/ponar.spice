@@ -5,6 +5,7 @@
 .include ponar_abl.spice
 .include ponar_nuller.spice
 .include ponar_divider.spice
+.include ponar_slew.spice
 .include ponar_core.spice
 
 .subckt ponar vin vout vss vref ibias en

@@ -32,7 +32,7 @@ RUNS = Path("build/datasheet/runs")
 TABLES = Path("doc/datasheet_runs.md")
 PASS_REPORT = Path("build/signoff/ponar_pass/report.json")
 PASS_AREA = "ponar_pass.area_um2"
-AREA_BLOCKS = ["ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider"]
+AREA_BLOCKS = ["ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider", "ponar_slew"]
 PLOTS = {
     "loop": Path("doc/datasheet_loop_gain.png"),
     "load_step": Path("doc/datasheet_load_step.png"),

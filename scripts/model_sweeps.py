@@ -178,7 +178,7 @@ def write_config(folder):
     bench = ('[[bench]]\n'
              f'name = "{BENCH}"\n'
              'command = "python3 scripts/model_sweeps.py"\n'
-             'cell = ["ponar_pass", "ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider"]\n')
+             'cell = ["ponar_pass", "ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider", "ponar_slew"]\n')
     config = folder / "model_sweeps.toml"
     config.write_text(f"# written by scripts/model_sweeps.py: {CONFIG.relative_to(ROOT)} with its bench\n"
                       f"{CONFIG.read_text().rstrip()}\n\n{bench}")
