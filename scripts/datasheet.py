@@ -38,6 +38,8 @@ PLOTS = {
     "load_step": Path("doc/datasheet_load_step.png"),
     "startup": Path("doc/datasheet_startup.png"),
     "noise": Path("doc/datasheet_noise.png"),
+    "zero_step": Path("doc/datasheet_zero_step.png"),
+    "line_step": Path("doc/datasheet_line_step.png"),
 }
 WORKERS = 3
 MAX_PLOT_BYTES = 100_000
@@ -47,6 +49,7 @@ NEW_BENCHES = {
     "load_step_wave": "benches/datasheet/load_step_wave.sp",
     "load_step_zero": "benches/datasheet/load_step_zero.sp",
     "noise": "benches/datasheet/noise.sp",
+    "line_step_wave": "benches/datasheet/line_step_wave.sp",
 }
 
 LOOP_LOADS = ["0", "100u", "1m", "10m"]
@@ -54,10 +57,12 @@ STARTUP_LOADS = ["0", "10m"]
 NOISE_LOADS = ["0", "1m", "10m"]
 ZERO_STEPS = ["1m", "10m"]
 STEP_CORNERS = ["tt", "ss_hot"]
+LINE_LOADS = ["0", "10m"]
 
 # edges of the decks, in seconds
 JUDGED_STEP, JUDGED_RELEASE, JUDGED_END = 10e-6, 20e-6, 30e-6
 ZERO_STEP, ZERO_RELEASE, ZERO_END = 10e-6, 35e-6, 60e-6
+LINE_UP, LINE_DOWN, LINE_END = 5e-6, 20e-6, 35e-6
 STARTUP_RAMP = 10e-6
 
 SETTLE_BAND = 0.01
@@ -687,7 +692,7 @@ def noise_section(runs, netlists, typical):
 
 
 def zero_step_section(runs, netlists, corners):
-    measured = {}
+    measured, curves = {}, []
     for run in runs:
         time, columns = wave(run, "load_step_zero_vout.txt", ["vout"])
         vout = columns["vout"]
@@ -706,6 +711,24 @@ def zero_step_section(runs, netlists, corners):
             entry["overshoot"] = high
             entry["settle_release"] = settle_after(time, vout, ZERO_RELEASE, ZERO_END)
         measured[(run.corner, run.at["istep"])] = entry
+        if run.at["istep"] == "10m" and run.corner in STEP_CORNERS:
+            curves.append((run, time, vout))
+
+    plot, axes = plt.subplots(1, 2, sharey=True, figsize=(8, 5))
+    for (start, title), panel in zip([(ZERO_STEP, "0 to 10 mA in 100 ns"), (ZERO_RELEASE, "10 mA to 0 in 100 ns")],
+                                     axes):
+        for run, time, vout in curves:
+            shown = (time >= start - 0.2e-6) & (time <= start + 3e-6)
+            panel.plot(time[shown] * 1e6, vout[shown], label=run.corner)
+        panel.set_title(title, fontsize=10)
+        panel.set_xlabel("time (us)")
+        panel.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("vout (V)")
+    axes[0].legend(fontsize=8)
+    caption(plot, [command_pattern([run for run, _, _ in curves]),
+                   "slew-enhancement path in place, extracted ponar_pass, other blocks from schematics, 100 pF load"])
+    plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2, wspace=0.08)
+    save(plot, "zero_step")
 
     rows = []
     for name, corner in corners.items():
@@ -717,7 +740,8 @@ def zero_step_section(runs, netlists, corners):
     return [
         "## Load steps from zero load",
         "",
-        "No row of the specification covers these steps, and they are not judged against any limit. The load "
+        "The project's own rows step_zero_dip, step_zero_small_dip and release_peak judge these steps on the "
+        "bench step_zero at a 1.6 V input; the runs here are at the input of each corner. The load "
         "rises from zero, settled, to 1 mA or 10 mA in 100 ns at 10 us, and the 10 mA run falls back to zero in "
         "100 ns at 35 us, with 100 pF on the output, at the input of each corner. The dip is the lowest output "
         "after the step and the overshoot the highest output after the release, both from the level over the "
@@ -737,6 +761,68 @@ def zero_step_section(runs, netlists, corners):
         "",
         netlists,
         "",
+        f"![load steps from zero load]({PLOTS['zero_step'].name})",
+        "",
+    ]
+
+
+def line_step_section(runs, netlists):
+    rows, curves = [], []
+    for run in runs:
+        time, columns = wave(run, "line_step_vout.txt", ["vout", "vin"])
+        vout = columns["vout"]
+        excursion = 0.0
+        for edge, stop in ((LINE_UP, LINE_DOWN), (LINE_DOWN, LINE_END)):
+            before = level(time, vout, edge - 1e-6, edge)
+            _, after = _window(time, vout, edge, stop, "the output after an input step")
+            excursion = max(excursion, np.max(np.abs(after - before)))
+        if abs(excursion * 1e3 - printed(run, "line_step_mv")) > 0.2:
+            raise DatasheetError(f"{run.name}: excursion {excursion * 1e3:.2f} mV from the waveform against "
+                                 f"{printed(run, 'line_step_mv')} mV from the deck")
+        rows.append(f"| {run.corner} | {milliamps(run.at['iload'])} | {printed(run, 'up_mv'):.1f} | "
+                    f"{printed(run, 'down_mv'):.1f} | {excursion * 1e3:.1f} | {printed(run, 'line_settle_us'):.2f} |")
+        if run.corner in STEP_CORNERS and run.at["iload"] == "0":
+            curves.append((run, time, vout))
+
+    plot, axes = plt.subplots(1, 2, sharey=True, figsize=(8, 5))
+    for (start, title), panel in zip([(LINE_UP, "input 1.6 to 1.95 V in 100 ns"),
+                                      (LINE_DOWN, "input 1.95 to 1.6 V in 100 ns")], axes):
+        for run, time, vout in curves:
+            shown = (time >= start - 0.2e-6) & (time <= start + 5e-6)
+            panel.plot(time[shown] * 1e6, vout[shown], label=f"{run.corner}, zero load")
+        panel.set_title(title, fontsize=10)
+        panel.set_xlabel("time (us)")
+        panel.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("vout (V)")
+    axes[0].legend(fontsize=8)
+    caption(plot, [command_pattern([run for run, _, _ in curves]),
+                   "slew-enhancement path in place, extracted ponar_pass, other blocks from schematics, 100 pF load"])
+    plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2, wspace=0.08)
+    save(plot, "line_step")
+
+    return [
+        "## Line step",
+        "",
+        "The input steps from 1.6 to 1.95 V in 100 ns at 5 us and back in 100 ns at 20 us, with en following "
+        "vin - 0.2 V, as in the bench of the rows line_step and line_step_settle. Each excursion is taken from "
+        "the level over the microsecond before its edge, and settling is the last time the output lies outside "
+        "1 % of the level it settles to.",
+        "",
+        "| corner | load | excursion after the rise (mV) | excursion after the fall (mV) | largest (mV) | "
+        "settling (us) |",
+        "|---|---|---|---|---|---|",
+        *rows,
+        "",
+        "The largest excursion agrees with the deck's own line_step_mv within 0.2 mV.",
+        "",
+        "Runs (bench line_step_wave, a copy of the line_step bench that also writes the waveform):",
+        "",
+        *[f"- {run.corner}, {milliamps(run.at['iload'])}: `{run.command_text()}`" for run in runs],
+        "",
+        netlists,
+        "",
+        f"![line step]({PLOTS['line_step'].name})",
+        "",
     ]
 
 
@@ -754,7 +840,7 @@ def area_section():
             totals[kind] += areas[kind]
         rows.append(f"| {block} | schematic, device area | {area_text(areas['mosfet'])} | "
                     f"{area_text(areas['resistor'])} | {area_text(areas['mim'])} | {area_text(sum(areas.values()))} |")
-    rows.append(f"| four schematic blocks | schematic, device area | {area_text(totals['mosfet'])} | "
+    rows.append(f"| five schematic blocks | schematic, device area | {area_text(totals['mosfet'])} | "
                 f"{area_text(totals['resistor'])} | {area_text(totals['mim'])} | {area_text(sum(totals.values()))} |")
     rows.append(f"| ponar_pass | drawn layout, signoff's area figure | not split | not split | none | "
                 f"{pass_area:.1f} |")
@@ -762,7 +848,7 @@ def area_section():
     return [
         "## Area",
         "",
-        "The four schematic blocks are an estimate of active area only, summed from their netlists in ip/: "
+        "The five schematic blocks are an estimate of active area only, summed from their netlists in ip/: "
         "w times l times m for each MOSFET (w is the total width over its fingers), and w times l times m for "
         "each poly resistor body and MIM capacitor. Wiring, spacing, wells, guard rings and dummies are not in "
         "it. The MIM capacitors sit between metal 3 and metal 4, so they can be placed over the devices. "
@@ -796,10 +882,11 @@ def main():
     startup = [Run(PROJECT, "startup", "tt", {"iload": load}) for load in STARTUP_LOADS]
     noise = [Run(CONFIG, "noise", "tt", {"iload": load}) for load in NOISE_LOADS]
     zero = [Run(CONFIG, "load_step_zero", corner, {"istep": load}) for corner in corners for load in ZERO_STEPS]
+    line = [Run(CONFIG, "line_step_wave", corner, {"iload": load}) for corner in corners for load in LINE_LOADS]
 
     # longest first, so three workers finish together
-    simulate(zero + step + startup + loop + noise)
-    netlists = netlist_text(loop + step + startup + noise + zero)
+    simulate(zero + line + step + startup + loop + noise)
+    netlists = netlist_text(loop + step + startup + noise + zero + line)
 
     lines = [
         "Generated by `make datasheet`, which runs `python3 scripts/datasheet.py`. Do not edit by hand.",
@@ -807,7 +894,7 @@ def main():
         "# PONAR datasheet runs",
         "",
         f"Transistor-level figures for the datasheet, made with `signoff sim` on the netlists of {commit_text()}. "
-        f"{netlists} The decks of the benches load_step_wave, load_step_zero and noise are in benches/datasheet/ "
+        f"{netlists} The decks of the benches load_step_wave, load_step_zero, line_step_wave and noise are in benches/datasheet/ "
         f"and run through {CONFIG}, a copy of {PROJECT} with those benches added. Each run's deck, log and "
         f"waveforms stay under {RUNS}/.",
         "",
@@ -817,6 +904,7 @@ def main():
     lines += startup_section(startup, netlists, typical, float(corners["tt"]["vdd"]))
     lines += noise_section(noise, netlists, typical)
     lines += zero_step_section(zero, netlists, corners)
+    lines += line_step_section(line, netlists)
     lines += area_section()
     (ROOT / TABLES).write_text("\n".join(lines).rstrip() + "\n")
     print(f"wrote {TABLES} and {', '.join(str(path) for path in PLOTS.values())}")
