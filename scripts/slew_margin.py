@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from crossings import to_toml
-from simfiles import SimFileError, parse_summary
+from simfiles import RESULT_LINE, SimFileError, parse_summary, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = Path("signoff/ponar.toml")
@@ -90,13 +90,27 @@ def run(config, out):
     return result.stdout
 
 
+def printed_load(text, corner, load):
+    """The iload condition as signoff printed it (0 comes back as 0.0), or load where no line has it."""
+    for line in text.splitlines():
+        match = RESULT_LINE.fullmatch(line.strip())
+        if not match or (match["bench"], match["corner"]) != ("loop", corner):
+            continue
+        for word in match["conditions"].split():
+            key, _, value = word.partition("=")
+            if key == "iload" and spice_number(value) == spice_number(load):
+                return value
+    return load
+
+
 def margins(text):
     """{(corner, load): pm_deg} from the output of the loop runs."""
     found = {}
     for corner in CORNERS:
         for load in LOADS:
             try:
-                found[corner, load] = parse_summary(text, "loop", corner, {"iload": load})["pm_deg"]
+                figures = parse_summary(text, "loop", corner, {"iload": printed_load(text, corner, load)})
+                found[corner, load] = figures["pm_deg"]
             except (SimFileError, KeyError) as error:
                 raise MarginError(f"no phase margin at {corner} iload={load}: {error}") from None
     return found
@@ -136,7 +150,7 @@ def main():
         "# Phase margin with and without the slew-enhancement path",
         "",
         f"Both columns come from the loop bench with the pass array extracted: `{' '.join(command(PROJECT, COPY / 'with'))}` "
-        f"on the project, and the same on a copy whose ponar_core has no {BLOCK} (`{CONFIG}`). "
+        f"on the project, and the same on a copy whose ponar_core has no {BLOCK} instance, its wire loads kept (`{CONFIG}`). "
         f"The largest difference is {largest:.2f}°, {verdict} the {ALLOWED_DEG:.0f}° that the model may ignore.",
         "",
     ] + lines

@@ -74,6 +74,13 @@ def test_margins_read(monkeypatch):
     assert slew_margin.margins(lines_for(values)) == values
 
 
+def test_margins_read_zero_as_printed(monkeypatch):
+    monkeypatch.setattr(slew_margin, "CORNERS", ["tt"])
+    monkeypatch.setattr(slew_margin, "LOADS", ["0", "10m"])
+    text = lines_for({("tt", "0.0"): 54.2, ("tt", "10m"): 62.5})
+    assert slew_margin.margins(text) == {("tt", "0"): 54.2, ("tt", "10m"): 62.5}
+
+
 def test_margins_missing_point_fails(monkeypatch):
     monkeypatch.setattr(slew_margin, "CORNERS", ["tt"])
     monkeypatch.setattr(slew_margin, "LOADS", ["0", "10m"])

@@ -54,6 +54,27 @@ b = 0.75 fails the efficiency at every point and the 12 µA tail reaches 97.00 %
 | 15 | The loop bench read Mp's Vdsat through `@m.xdut.xpass.xmp...`, which is gone once the array is extracted and renumbered | a device path in a figure | The loop bench prints Vsd, Vsg and Vgd of the pass device from node voltages; the saturation margin stays in the device sheet | the loop bench runs on the extracted array |
 | 16 | The first loop model read 84.9° of phase margin at tt and 10 mA against the transistors' 64.6°, with the crossover within 3 % | the paper's first-order OTA leaves out the mirror poles, and PONAR's OTA loses 15° of phase at 10 MHz in its 80/2 µm flip mirror and 55/1 µm loads | one lag pole fa in the model, set from the OTA's measured phase at 10 MHz | model_agreement 2.95° worst (ff_hot, 1 mA) |
 | 17 | D of 1.107 at ff_hot and 10 mA (`iab_ratio`), 97.050 % efficiency there, a margin of about 5 µA | Measured device by device at 10 mA (settled transient, schematic blocks, a temporary configuration under build/): the turn-round M7 had its drain on the M8 node, 0.47 V above M6's drain on ff_hot, and barrier lowering gave it 7.6 % more current than M6/10. M8' had 0.22 V more across it than M8 and added 3.1 %. On ss_cold both go the other way (M7 −6.8 %, M8' −17 %), and the sense current itself is right at every corner (I6 97 to 100 µA) | A cascode M7c on M7, the unit of M7, biased from about M8/10 through replicas of M7c and M6, so that M7's drain sits within 30 mV of `sense`. The bias has a state with no current at all, so a long diode M7s from the M8 node starts it | D 1.042 and 97.134 % at ff_hot (about 14 µA of margin); undershoot at ss_hot 132.5 to 135.0 mV, because D at 1 mA on ss_hot also falls (1.060 to 1.013) and the adaptive tail is smaller; PM unchanged |
+| 18 | After failure 17 the dropout bench took 58 s at tt with every block from its schematic and 18.5 min with the array extracted, and its tt log counted dynamic gmin stepping at 488 of 551 points, true gmin at 222 and source stepping at 59 | signoff runs ngspice with the kit's start-up file, whose HSPICE compatibility mode makes ngspice solve every point of a dc sweep from scratch with the whole operating-point sequence (a one-diode deck took 9 iterations a point with it and 2 without; raising itl1 or itl2 did not help). Before the cascode each fresh solve needed dynamic gmin stepping, which succeeded. The self-biased cascode bias of failure 17 has a zero-current solution, so dynamic gmin failed at about 220 points and true gmin and source stepping followed | The cascode bias is about ibias/10 (0.2 µA) from a 2/1 µm PMOS on the ibias diode into the 0.5/0.5 µm replicas of M7c and M6, and the start-up diode M7s is gone. The bias has no zero-current state and turns off with en low. The dropout bench searches in about 50, 5 and 1 mV steps inside the 2 % bracket, 21 to 28 points in place of 551 | Dropout 7 to 10 s at every corner on the extracted array, with the figure of the 1 mV sweep to the last digit (90.73602 mV at tt, 127.9006 mV at ss_cold; the 1 mV sweep on the new circuit took 174 s and 95 s). M7's drain now sits 0.10 to 0.15 V below `sense` at 10 mA, D at ff_hot is 1.022 and the efficiency there 97.170 % (`quiescent --corner ff_hot --at iload=10m`), startup_adaptive 0.757 at ss_cold, undershoot at ss_hot 134.5 mV. PM and GM at ff_hot and ss_cold moved by 0.4° and 0.1 dB at most |
+
+## Bench times
+
+Every bench of the regulator was timed at its slowest corner with the pass array extracted, before and after failure 18 (`signoff sim signoff/ponar.toml BENCH --corner CORNER --samples 0 -j 1`, one bench a run, with other simulations on the machine at the same time, so a few seconds of spread is noise). "Before" is commit b910a03. The times of runs inside one multi-bench command were read from the run folders' file times.
+
+| bench | slowest corner and point | before | after | slowest after |
+|---|---|---|---|---|
+| function | ff_hot, sequence | 7.2 s | 7.9 s | ff_cold 8.3 s |
+| loop | tt, 1 mA | 7.8 s | 3.5 s | ff_cold 1 mA 7.6 s |
+| load_step | tt, 1.6 V | 29.8 s | 29.8 s | ss_cold 34.6 s |
+| dc | tt, 1.6 V | 4.3 s | 2.8 s | ss_cold 1.95 V 3.5 s |
+| dropout | tt, 10 mA | 18.5 min (ff_hot 533 s) | 7.8 s | ff_hot 10.1 s |
+| psr | tt, 10 mA | 2.9 s | 1.3 s | ff_hot 2.0 s |
+| quiescent | tt, 10 mA | 4.0 s | 3.0 s | ss_cold 3.5 s |
+| startup | ss_hot, 0 mA | 13.1 s | 11.0 s | ss_cold 0 mA 12.8 s |
+| enable | ss_cold, 0.1 mA | 18.9 s | 23.3 s | same |
+| model | tt, whole sweep | 205 s | 93 s | ff_cold 108 s |
+| step_zero | ss_cold, 10 mA | 24.5 s | 22.5 s | ff_cold 22.7 s |
+
+With ponar_slew in place the new benches take about 30 s (step_zero, 10 mA), 16 to 23 s (line_step) and 4.4 s a sample (slew_idle, 15 µs settled transient) at their slowest corners, and the others move by a second or less. The model bench is the one bench still over a minute. Every `ac` in ngspice solves its operating point afresh, so one corner needs 27 points times seven solves, and under the kit's HSPICE mode each takes the whole operating-point sequence. It was not shortened here.
 
 ## Drawn pass array
 
@@ -177,7 +198,7 @@ No row of the specification that the transistors carry is missed, on the extract
 
 ### Attempts at D on ff_hot
 
-Each line ran `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m`, `startup --corner ff_hot` and `--corner ss_cold --at iload=10m`, `load_step --corner ss_hot --at vdd=1.6`, and `loop --corner ss_cold --at iload=0` and `--corner ff_hot --at iload=10m`, on edited copies of `ip/ponar_abl.spice`. Lines 1 and 2 ran with `--schematic`, the others with the extracted array.
+Each line ran `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m`, `startup --corner ff_hot` and `--corner ss_cold --at iload=10m`, `load_step --corner ss_hot --at vdd=1.6`, and `loop --corner ss_cold --at iload=0` and `--corner ff_hot --at iload=10m`, on edited copies of `ip/ponar_abl.spice`. Lines 1 and 2 ran with `--schematic`, the others with the extracted array. The D and efficiency figures of line 5 come from copies of the quiescent deck with current probes (schematic), its undershoot and phase margins from the benches with the extracted array.
 
 | # | change | efficiency ff_hot | D ff_hot / ss_cold | undershoot ss_hot | PM ss_cold 0 mA / ff_hot 10 mA |
 |---|---|---|---|---|---|
@@ -186,6 +207,7 @@ Each line ran `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at ilo
 | 2 | cascode on M7, its drain 0.10 to 0.15 V below `sense` | 97.170 % | 1.022 / 0.757 | 133.8 mV | 54.3° / 62.4° |
 | 3 | cascode with M7's drain matched to `sense`, start-up device 0.5/0.5 µm into M7's drain | 97.134 % | 1.042 / 0.758 | 134.9 mV | 54.0° / 62.3° |
 | 4 | as 3, start-up device 0.42/4 µm into the bias (taken) | 97.134 % | 1.042 / 0.758 | 135.0 mV | 54.0° / 62.3° |
+| 5 | bias of the M7 cascode from the ibias diode, bias PMOS 2, 4, 6 and 10 µm at L = 1 µm (0.2 to 1 µA); 0.2 µA taken (failure 18) | 97.170, 97.158, 97.149, 97.133 % | 1.022, 1.030, 1.035, 1.043 / 0.757 | 134.5 mV (0.2 µA) | 54.03° / 62.46° (0.2 µA) |
 
 Line 1 left most of M7's error in place and raised M9's current from 4.6 to 5.07 µA, which would move the nulling bias. Line 2 buys more efficiency for more undershoot, because the two trade through D at 1 mA. In line 3 the start-up device carried up to 80 % of M7's current at ff_hot and 1 mA. With the taken version the ss_cold start-up settles in 14.99 µs (14.64 µs before) and peaks at 1.1996 V, and the gain margin reads 26.5 dB at ss_cold and 0 mA and 19.0 dB at ff_hot and 10 mA (extracted). With `--schematic`, the enable bench reads 13.25 mV (ff_hot, 0.1 mA), the function bench 0.628 % (ss_hot), start-up settles at both loads on every corner with 1.264 V at most (ff_hot, 0 mA), and the model bench finds no Routh-Hurwitz failure at ff_hot and ss_cold, with the largest resistor-load adaptive-loop gain 0.687 and 0.7245 (0.720 before). The whole sign-off run with the change is in the results tables of the README and the datasheet.
 
