@@ -64,7 +64,7 @@ The layout picture was made by `$PYTHON_EXE layout/ponar_pass.py --png doc/ponar
 
 The datasheet, doc/datasheet.md, gives every row at every corner, the main curves, the area and the changes from the published design.
 
-Three planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row. tests/faults/abl_mirror_decade.patch draws M8' ten times too wide, which raises the adaptive-loop gain that the model bench extracts, and must fail the routh_hurwitz row. tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS.
+Four planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row. tests/faults/abl_mirror_decade.patch draws M8' ten times too wide, which raises the adaptive-loop gain that the model bench extracts, and must fail the routh_hurwitz row. tests/faults/slew_pullup_wide.patch draws the slew path's gate pull-up at ten times its diode, so that it drives the pass gate past its zero-load point after a release, and must fail the step_ringing row. tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS.
 
 signoff/pending lists what is not built or not met, with the reason, and CI prints it on every run.
 
@@ -81,6 +81,7 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `make crossings` | every row at six corner crossings in a temporary configuration, written to doc/crossings.md, about 10 minutes on 8 cores |
 | `make devices` | the device sheet at the five corners, written to doc/device_sheet.md |
 | `make sweep` | the compensation sweep of doc/compensation_sweep.md, a few minutes |
+| `make slew_margin` | the phase margin with and without the slew-enhancement path at every corner and load, written to doc/slew_margin.md, under a minute on 8 cores |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 10 minutes; run `make signoff` first, because the results table is read from its reports |
 
 One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 24 minutes on 8 cores at commit 4a1d7bc, with one other simulation running beside it, and about 13 minutes before that alone.

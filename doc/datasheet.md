@@ -2,7 +2,7 @@
 
 PONAR regulates a 1.2 V rail from a 1.6 to 1.95 V input for loads of 0 to 10 mA, over −40 to 125 °C, with no capacitor of its own on the output. It is meant for the clock and data recovery domain of an optical-link transceiver, whose 100 pF of on-chip MIM capacitance is the only load capacitance it needs. The loop is the adaptively biased LDO with simple Miller compensation and an adaptive nulling resistor (SMCANR) of "An Output-Capacitor-Free Adaptively Biased LDO Regulator with Robust Frequency Compensation in 0.13 µm CMOS for SoC Application" (Han, Burger and Huang, Section II), built with nfet_01v8 and pfet_01v8. It holds at least 45° of phase margin from no load to full load at every corner.
 
-Every figure below names the run that made it. "Extracted" means the drawn pass array extracted from its layout (capacitance only) with the other four blocks from their schematics, "model" means the Verilog-A loop of model/ponar.va with its parameters taken from that same netlist, and "estimate" marks a figure that rests on an assumption stated beside it.
+Every figure below names the run that made it. "Extracted" means the drawn pass array extracted from its layout (capacitance only) with the other five blocks from their schematics, "model" means the Verilog-A loop of model/ponar.va with its parameters taken from that same netlist, and "estimate" marks a figure that rests on an assumption stated beside it.
 
 ## Block diagram
 
@@ -12,13 +12,17 @@ Every figure below names the run that made it. "Extracted" means the drawn pass 
               │     └──fb (vout/4)─────┘   │ tail             │ sense
               │                            │                  ▼
               │                        ponar_abl ◄────────────┘
-              │                        (M6, M7, M8, M8', M9)
+              │                        (M6, M7, M7c, M8, M8', M9)
               │                            │ i9
               │                            ▼
             vout ◄──── ponar_nuller (CM, RM ∥ TM, TA, RA) ◄──── gate
+
+ ref_half, fb ──► ponar_slew (dip and rise detectors) ──► gate pull-down, gate pull-up, vout shunt
 ```
 
 The OTA compares vout/4 with half of vref at 0.3 V and drives the gate of the PMOS pass device Mp, 200 units of 6/0.18 µm. The sense copy M4 (two units, so B = 100) carries I_pass/100 through the cascode M5, which holds M4's drain at the output voltage, into M6. M7, M8 and M8' return that current to the OTA's tail (D = 1), so the amplifier's bias, and with it the loop's bandwidth, follows the load on top of an 8 µA fixed tail. M9 feeds the replica TA and RA, which set the gate of the triode transistor TM, so the resistance in series with the 3 pF Miller capacitor CM falls roughly as 1/gmp and the compensating zero follows the output pole. A 20 pF feed-forward capacitor across the upper divider resistor makes the feedback factor close to 1 above a few hundred kilohertz.
+
+The slew-enhancement path ponar_slew compares ref_half with fb in two small pairs of its own. When a fast excursion of the output trips one of them, it pulls the pass gate down, or pulls it up and shunts the surplus from vout to vss, through bounded class-B mirrors that carry a few nanoamperes at rest. It draws under 1 µA and takes its bias from the ibias pin, so en low turns it off. Its detectors answer in 25 to 100 ns, which shortens the dip of a step out of zero load by about a quarter at ss_hot but does not reach the project's own rows for those steps (see below).
 
 ## Pins
 
@@ -118,9 +122,15 @@ Line regulation from 1.6 to 1.95 V at 0, 1 and 10 mA, and load regulation from 0
 
 Output noise density at 0, 1 and 10 mA, tt, an estimate from `.noise` (extracted). It is about 1.1 to 1.3 µV/√Hz at 1 kHz, and 110 to 140 µV rms from 10 Hz to 100 kHz. About half of the noise power comes from the OTA's output mirrors M3 and M3', mostly as flicker noise. The poly resistors make noise in ngspice: one 30 kΩ divider unit contributes about 24 µV rms, and switching its noise off lowers the total by the same amount in quadrature. The values and the check are in doc/datasheet_runs.md. Supply, reference and bias noise are not included beyond the bench's own source resistors.
 
-### Load steps that no row judges
+### Load steps from zero load and line steps
 
-From zero load the loop is slow (tail 8 µA, crossover about 0.5 MHz), so a step out of zero load dips far more than the judged 1 to 10 mA step. A 0 to 1 mA step in 100 ns dips 280 to 453 mV, a 0 to 10 mA step 572 to 937 mV, and the release from 10 mA to zero overshoots by 176 to 281 mV, the largest at ss_hot (extracted, `make datasheet`, bench load_step_zero, every corner; doc/datasheet_runs.md has the table). A domain that switches on from zero load must tolerate this or keep a minimum load. The slew-enhancement path is later work.
+![Load steps from zero load](datasheet_zero_step.png)
+
+From zero load the loop is slow (tail 8 µA, crossover about 0.5 MHz), so a step out of zero load dips far more than the judged 1 to 10 mA step, and the slew-enhancement path picks up only part of it. The project's own rows for these steps are missed and stand in signoff/pending: a 0 to 10 mA step in 100 ns at 1.6 V dips 267 to 674 mV (200 mV aim), a 0 to 1 mA step 136 to 241 mV (100 mV aim), and the release from 10 mA to zero peaks at 1.364 to 1.448 V (1.32 V aim), the worst at ss_hot every time (extracted, `signoff sim signoff/ponar.toml step_zero --samples 0`). Without the path the same steps dipped 572 to 937 mV and peaked at up to 1.480 V. The output settles without ringing, within 3.6 mV peak to peak from 5 µs after each edge. A domain that switches on from zero load must tolerate the dip or keep a minimum load. doc/datasheet_runs.md has the waveforms' table at the input of each corner.
+
+![Line step](datasheet_line_step.png)
+
+An input step from 1.6 to 1.95 V in 100 ns moves the output by 128 to 145 mV at zero load and by 34 to 51 mV at 10 mA, and the output is back within 1 % by 4.1 µs (extracted, `signoff sim signoff/ponar.toml line_step --samples 0`). The zero-load figure misses the project's 60 mV row.
 
 ## Loop model
 
@@ -157,6 +167,7 @@ The published figures are those of Section III of the paper.
 | nulling resistor | RM with TM in triode | RM 50 kΩ, TM 360/0.18 µm, TA two 1/0.18 µm units (the unit of M5) | R'M near (1 + CL/CM)/gmp from 1 to 10 mA, and TA matches M5 so that M4's drain follows the output |
 | adaptive-loop gain K | changes sign between 10 and 11 mA (Fig. 3) | between 1.03 and 1.17 with a current sink, up to 3.7 with a resistive load, never negative | M8' returns the sense current to the common tail, so it reaches the gate only through the difference between the OTA's halves |
 | enable | none | en pin: pass gate, both tails, flip mirror and the adaptive mirror to vin | the domain is switched off under load |
+| slew enhancement | none | ponar_slew: dip and rise detectors on the loop error, gate pull-down, gate pull-up and vout shunt, class B | the domain wakes from zero load, where the adaptive tail is smallest |
 | phase margin at 10 mA | 74° | 64.0° at tt, 61.9° worst (loop bench, extracted) | the OTA's mirror pole (see flip mirror) |
 | crossover at 10 mA | 59 MHz | about 15 MHz at tt | CM 3 pF and b = 0.5 for undershoot and rejection with an 8 µA tail |
 | undershoot, 1 to 10 mA in 100 ns | 30.3 mV | 102.4 mV at tt, 135.0 mV worst | lower crossover; within the 150 mV row, not the 60 mV stretch row |

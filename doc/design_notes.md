@@ -2,7 +2,7 @@
 
 PONAR regulates 1.2 V from a 1.6 to 1.95 V input with a 200-unit PMOS pass device, a class-A current-mirror OTA that compares vout/4 with vref/2 at 0.3 V, and the adaptive-bias loop of "An Output-Capacitor-Free Adaptively Biased LDO Regulator with Robust Frequency Compensation in 0.13 µm CMOS for SoC Application" (Section II). The sense copy M4 returns I_pass/100 through M6, M7 and M8 to the OTA tail, so the amplifier's bandwidth grows with the load. The Miller capacitor CM reaches the output through RM in parallel with the triode PMOS TM, whose gate follows the replica TA, so the nulling resistor falls with load as 1/gmp does. These notes keep the reasoning behind the sizes, the sweep that chose the compensation, and every design failure met on the way, with its cause and fix.
 
-The pass array is drawn (layout/ponar_pass.py) and every bench of the sign-off runs on its extracted netlist, with the other four blocks from their schematics. Figures before failure 9 below are from the schematic netlists of that time. Later figures say which netlist they come from. Unless a line says otherwise a figure was made by `signoff sim signoff/ponar.toml BENCH --corner CORNER` for one bench (`--schematic` where the line says schematic), or by `signoff run signoff/ponar.toml` for the table of all corners, and variants ran the same way on edited copies of `ip/`. Figures marked (plain) come from exploratory ngspice decks that load the kit's corner files the way signoff does, around edited copies of the blocks. Figures marked (plain, first) come from the first exploratory decks, which loaded the kit's process section directly with typical resistors and capacitors and had ideal sources on vin, vref and ibias. Neither kind is a sign-off figure.
+The pass array is drawn (layout/ponar_pass.py) and every bench of the sign-off runs on its extracted netlist, with the other five blocks, the slew-enhancement path among them, from their schematics. Figures before failure 9 below are from the schematic netlists of that time. Later figures say which netlist they come from. Unless a line says otherwise a figure was made by `signoff sim signoff/ponar.toml BENCH --corner CORNER` for one bench (`--schematic` where the line says schematic), or by `signoff run signoff/ponar.toml` for the table of all corners, and variants ran the same way on edited copies of `ip/`. Figures marked (plain) come from exploratory ngspice decks that load the kit's corner files the way signoff does, around edited copies of the blocks. Figures marked (plain, first) come from the first exploratory decks, which loaded the kit's process section directly with typical resistors and capacitors and had ideal sources on vin, vref and ibias. Neither kind is a sign-off figure.
 
 ## Headroom with the device sheet
 
@@ -75,6 +75,71 @@ Every bench of the regulator was timed at its slowest corner with the pass array
 | step_zero | ss_cold, 10 mA | 24.5 s | 22.5 s | ff_cold 22.7 s |
 
 With ponar_slew in place the new benches take about 30 s (step_zero, 10 mA), 16 to 23 s (line_step) and 4.4 s a sample (slew_idle, 15 µs settled transient) at their slowest corners, and the others move by a second or less. The model bench is the one bench still over a minute. Every `ac` in ngspice solves its operating point afresh, so one corner needs 27 points times seven solves, and under the kit's HSPICE mode each takes the whole operating-point sequence. It was not shortened here.
+
+## Slew-enhancement path
+
+ponar_slew takes the loop's own error, ref_half against fb_amp, into two small PMOS pairs of its own, one for each direction, and drives the pass gate and the output with class-B mirrors that are off at rest. CF makes a fast output excursion appear at fb almost one to one, while a DC error appears at a quarter, so a threshold of a few tens of millivolts at the pair is far outside regulation but close to a fast dip. Nothing in the path stores a copy of the output. Both sides take their bias from the ibias diode, so en low removes it, and the rise side also clamps its detector node and shunt gate to vss through a small inverter on en.
+
+The dip side's pair (8/0.5 µm each) runs on a 0.4 to 0.6 µA tail with about 1 pF of gate capacitance on the tail node, so that a fast dip can draw several times the tail from it. Its node `d` sinks 2.5 times the ref_half side's current and rises once fb_amp is 40 to 60 mV below ref_half. It drives a small switch whose current passes a 50 fF charge at once and is then held to a bias mirror, and a PMOS turn-round into a ×20 NMOS mirror whose output xmo_dn pulls the pass gate down. The rise side's pair has its fb side twice as wide, and its ref side drives `rdet` against a sink of 5/8 of the tail, so `rdet` rests at vss and rises once the output is above regulation. A minimum NMOS then drives a PMOS diode on vin, which mirrors 1:2 into the gate pull-up xmo_up and, through a copy and an NMOS diode, 1:20 into the vout shunt xmo_sh. Two dead zones of about 20 nA keep the driver's leakage out of both outputs.
+
+### Figures
+
+All from the extracted pass array with the other blocks from their schematics. The step rows run at 1.6 V at every corner (`signoff sim signoff/ponar.toml step_zero line_step --samples 0 -j 8`), and the phase margins come from doc/slew_margin.md (`make slew_margin`).
+
+| figure | worst | corner | aim |
+|---|---|---|---|
+| dip, 0 to 10 mA from zero load | 674.3 mV (937.5 mV without the path) | ss_hot | 200 mV |
+| dip, 0 to 1 mA | 240.5 mV | ss_hot | 100 mV |
+| peak after the release from 10 mA | 1.448 V (1.480 V without the path) | ss_hot | 1.32 V |
+| ringing from 5 µs after each edge | 3.6 mV | ss_hot, 1 mA | 5 mV |
+| line step, largest excursion | 144.8 mV at zero load, 51.2 mV at 10 mA | ff_cold, ss_hot | 60 mV |
+| line step, settling within 1 % | 4.09 µs | ss_hot, zero load | 5 µs |
+| idle current of an output device | 5.5 nA (xmo_sh), nominal | ff_hot, zero load | 10 nA |
+| supply current of the path | 0.7 to 0.8 µA at 10 mA (ff_hot) and zero load (tt) | | 2 µA, 15 µA |
+| phase margin with the path against without | 0.17° at most | every corner and load | 2° |
+
+The idle figure over 30 samples at ff_hot reads 4.7 to 6.7 nA at zero load and 4.7 to 7.6 nA at 10 mA (`slew_idle --samples 30`). Over 30 fixed-seed samples at ff_hot and 10 mA the efficiency now spreads from 96.925 to 97.331 % (σ 0.092 %, nominal 97.158 %; `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`), against 96.914 to 97.276 % before failure 18 and the path. The path leaves the small-signal loop alone, so the model and its Routh-Hurwitz check carry no term for it. During the design, single-bench runs on the final netlist read 17.3 mV for enable_off at ff_hot and 0.1 mA (13.2 mV before the path), 97.158 % efficiency at ff_hot and 135.6 mV of undershoot at ss_hot, and the start-up peak stayed at 1.267 V (ff_hot, zero load, dip side alone). The sign-off run in the README's results table gives every row on the final netlist.
+
+The dip, the small dip, the release peak and the zero-load line step are missed. In both detectors a sub-µA current must charge the detector node by about half a volt before the output devices turn on, which takes 25 to 100 ns, while a 100 ns load edge on 100 pF has taken 50 mV within 10 ns and 200 mV within 20 ns. The budgets that keep the path out of the regulator's figures (10 nA of idle per output device, 2 µA of supply at 10 mA, a threshold of 3σ plus 30 mV) are what hold the bias there.
+
+### Design failures of the path
+
+| # | seen | cause | fix | after |
+|---|---|---|---|---|
+| 19 | With a pair and no tail reservoir the dip side fired only at 0.3 V of error: 628 mV dip at 10 mA, 379 mV at 1 mA (ss_hot, plain) | the tail node followed fb_amp down | about 1 pF of gate capacitance on the tail node | fires at 0.1 to 0.16 V of error at ss_hot |
+| 20 | A flipped-voltage-follower tail left its reference device in triode at ss_hot (0.02 V across it) and had no headroom at 1.95 V (plain) | stack height | dropped for the reservoir | |
+| 21 | A directly mirrored output from 0.1 µA of rest current needed about 200 mV of error at 125 C (plain) | a decade of weak-inversion current costs about 125 mV there | switch and turn-round stage ahead of the output mirror | |
+| 22 | An unbounded dip pull-down (up to 526 µA) pulled the gate past the 10 mA point on a 1 mA step, vout to 1.55 to 1.59 V, ringing 10 to 15 mV (plain) | the slow detector stays on after the output has recovered | a limited first charge and a bounded sustained current | ringing within 5 mV |
+| 23 | xmo_dn at four fingers of L = 0.15 µm leaked 6.6 nA at zero load on ff_hot (`slew_idle --corner ff_hot --at iload=0`) | short-channel leakage | one finger, 0.33 nA | |
+| 24 | Exploratory decks without the kit's start-up file sized the dip side, and every size had to be redone | the HSPICE mode of failure 18 also treats short multi-finger devices differently | exploratory decks use the sign-off settings | |
+| 25 | xmo_sh idled at 55 nA at ss_hot and 10 mA (schematic) | the driver's leakage, multiplied by the 1:20 shunt mirror | dead zones of about 20 nA on `rup` and `rsh` | 5.5 nA at ff_hot, 7.6 nA at most over 30 samples |
+| 26 | The rise detector fired 50 to 60 ns after fb_amp crossed its threshold (schematic) | its node charged from about 0.1 µA through a slow mirror diode | `rdet` on the ref-side drain against a sink, minimum driver, bounded positive feedback | release peak 1.455 to 1.416 V at ss_hot (schematic, small devices) |
+| 27 | The rise threshold spread from 20 to 140 mV over 30 samples at ff_cold | sub-µA comparison in narrow, short devices | pair 4/1 and 8/1 µm, sink units 1/2 µm, bias units 1/3 µm | σ 7.6 mV, mean 52 mV, and a delay of 34 to 96 ns |
+| 28 | Released ringing 20.3 mV at ss_cold and 8.7 mV at tt with a 1:10 gate pull-up (3.6 and 3.3 mV without the path) | the pull-up drove the gate past its zero-load point | pull-up 1:2 of its diode | 1.6 mV at ss_cold, 1.9 mV at tt. The planted fault tests/faults/slew_pullup_wide.patch puts the 1:10 pull-up back and reads 20.4 mV at ss_cold |
+
+The rise threshold at ff_cold, 52 mV nominal with σ 7.6 mV, is 1 mV short of 3σ plus 30 mV (53 mV), measured on the block alone in an exploratory deck. The other corners sit at 61 to 82 mV. The dip side's 3σ offset was not measured.
+
+### Attempts at the missed rows
+
+Each ran `signoff sim signoff/ponar.toml step_zero --corner CORNER --at iload=LOAD` on the extracted array (ff corners with `--at vdd=1.6`), on edited copies of ip/ponar_slew.spice. Lines D1 to D3 ran with the dip side alone, D4 to D7 with both sides.
+
+| # | change | dip 10 mA / 1 mA, ss_hot | other | kept |
+|---|---|---|---|---|
+| D1 | limiter xlim 10/0.15 µm | 298 / 160 mV (plain) | ringing 11.6 mV at 1 mA | no |
+| D2 | xlim 4/0.15 µm | 479 / 194 mV (plain) | ringing 5.2 mV at 1 mA | no |
+| D3 | xlim 3/0.15 µm | 673 / 238 mV | ringing 1.7 mV | yes |
+| D4 | xlim 10/0.15 µm with the rise side in | 344.5 / 200.8 mV | ringing 13.9 mV at 1 mA; ff_hot 311.2 / 175.8 mV | no |
+| D5 | xlim 6/0.15 µm | 430.0 / 221.0 mV | ringing 8.9 mV at 1 mA | no |
+| D6 | first-charge capacitor 10 × 10 µm (four times the charge) | 327.3 / 195.8 mV | ringing 8.8 mV at 1 mA | no |
+| D7 | first-charge capacitor 7 × 7 µm | 380.7 / 194.2 mV | ringing 7.6 mV at 1 mA | no |
+| R1 | rise side, first cut: comparator on the mirrored fb-side current, 1:5 pull-up, 1:20 shunt | release 1.455 V (schematic) | | no |
+| R2 | cross-coupled load, positive feedback, 1:10 pull-up, 1:40 shunt | 1.411 V (schematic) | the 4 mA shunt drove vout down to 0.7 V | no |
+| R3 | matched devices, 1:2 pull-up | 1.448 V | ringing 3.2 mV | yes |
+| R4 | 0.2 pF from fb_amp to `rdet` | 1.482 V | ringing 23.6 mV after the release | no |
+| R5 | follower from vin holding `rdet` just below the driver's threshold, 1/0.5 µm | 1.409 V, ff_hot 1.392 V | one of 30 samples put 34 µA into xmo_sh (ff_hot, zero load) | no |
+| R6 | same follower at 0.42/6 µm | 1.430 V, ff_hot 1.418 V | idle 7.7 nA at most, but after re-enable at ff_hot and 0.1 mA the output stayed 60 mV low for 40 µs (enable bench) | no |
+
+Every stronger or earlier dip pull-down pulls the gate past the 1 mA point, because the detector takes 25 to 100 ns to turn off, so the charge it delivers is not matched to the error and the 1 mA step rings. The way forward is a detector that turns off within a few nanoseconds of the output's recovery: more bias at light load, where the quiescent row has room (about 12 µA at zero load at tt), or a class-AB input stage whose output current is not bounded by its idle current. Neither was tried. The cause of the stuck re-enable in R6 was not found.
 
 ## Drawn pass array
 
@@ -189,9 +254,10 @@ The planted fault tests/faults/abl_mirror_decade.patch draws M8' ten times too w
 
 No row of the specification that the transistors carry is missed, on the extracted array or at the crossings. These points are known and no row judges them:
 
-- The 0 to 1 mA step of the function bench, 100 ns edge from zero load, dips by 370 mV at tt and 453 mV at ff_hot (`zero_load_step_mv`, extracted, sign-off run). A 0 to 10 mA step from zero load dips by 572 to 937 mV, the worst at ss_hot, and the release from 10 mA to zero overshoots by up to 281 mV (`make datasheet`, bench load_step_zero, extracted, every corner). At zero load the tail is 8 µA and the crossover 0.4 to 0.7 MHz, so the loop is slow to pick up the first milliamperes. The slew-enhancement path of later work is the fix.
+- The steps from zero load and the zero-load line step miss the slew-enhancement path's own rows (Slew-enhancement path above). The 0 to 1 mA step of the function bench, which no row judges, dips with the path in place as well.
 - The output noise is 1.1 to 1.3 µV/√Hz at 1 kHz, and about half of its power is the flicker noise of the OTA's output mirrors M3 and M3' (`.noise` estimate, tt, `make datasheet`). No row judges it, and the clock and data recovery domain's own budget for it is not known here.
-- The efficiency margin at ff_hot is about 14 µA (97.134 %) after failure 17, where it was 5 µA. The rest of D's error there is M8' (+3.3 %, its drain on the tail has 0.22 V more than M8's diode) and about 1.2 % in M7 that does not come from drain voltage. Matching M8's drain to the tail would need a bias that tracks the tail, which no port of `ponar_abl` carries, so it was not tried. With en low the start-up diode M7s passes 0.23 µA on ff_hot, and no row judges that current. Over 30 fixed-seed samples at ff_hot and 10 mA the efficiency spreads from 96.914 to 97.276 % (σ 0.099 %, nominal 97.134 %), where it spread from 96.79 to 97.19 % (σ 0.096 %) before failure 17 (`signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`, extracted array). No row takes the efficiency over mismatch yet, and some samples still read below 97 %.
+- The efficiency margin at ff_hot is about 18 µA (97.158 % with the path in place) after failures 17 and 18. The rest of D's error there is M8' (its drain on the tail has 0.22 V more than M8's diode) and some of M7, whose drain now sits 0.10 to 0.15 V below `sense`. Matching M8's drain to the tail would need a bias that tracks the tail, which no port of `ponar_abl` carries, so it was not tried. Over 30 fixed-seed samples at ff_hot and 10 mA the efficiency spreads from 96.925 to 97.331 % (σ 0.092 %; `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`, extracted array). No row takes the efficiency over mismatch yet, and some samples still read below 97 %.
+- The model bench takes 82 to 108 s at each corner (the bench times above), over the minute that every bench is held to. It was 98 to 205 s before failure 18.
 - The sense-ratio row has no mismatch samples. With 300 samples at tt and 10 mA on the extracted array, B spreads from 95.5 to 113.2 with σ 2.9, `casc` with σ 10 mV and M4's drain offset with σ 9 mV (`signoff sim signoff/ponar_pass.toml sense --corner tt --samples 300`). Most of it is expected from M4, whose two units have 2.2 µm² of gate between them, and from TA's two 0.18 µm² units; the spread was not split further. The adaptive current and the efficiency move with it, and no row judges that either.
 - M9 still runs near triode at ss_cold (0.21 V). In a trial with an ideal sink in its place it moved B by about 2 at 10 mA there (plain), which the sense-ratio row includes.
 - The mismatch row takes, for each sample, whichever of the zero-load and full-load outputs lies farther from 1.2 V, because the row allows one value a sample, so its σ is wider than either load's own. With 30 samples the row also moves by several millivolts whenever a device is added anywhere, because the draws shift: an inert extra PMOS on vin moved it by 4.4 mV. The 300-sample figure (1.2229 V) is the better estimate of the margin.
@@ -206,8 +272,8 @@ Each line ran `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at ilo
 | 1 | M6, M7 and M9 at L = 1 µm, W doubled | 97.071 % | 1.086 / 0.785 | 132.7 mV | 53.4° / 61.5° |
 | 2 | cascode on M7, its drain 0.10 to 0.15 V below `sense` | 97.170 % | 1.022 / 0.757 | 133.8 mV | 54.3° / 62.4° |
 | 3 | cascode with M7's drain matched to `sense`, start-up device 0.5/0.5 µm into M7's drain | 97.134 % | 1.042 / 0.758 | 134.9 mV | 54.0° / 62.3° |
-| 4 | as 3, start-up device 0.42/4 µm into the bias (taken) | 97.134 % | 1.042 / 0.758 | 135.0 mV | 54.0° / 62.3° |
-| 5 | bias of the M7 cascode from the ibias diode, bias PMOS 2, 4, 6 and 10 µm at L = 1 µm (0.2 to 1 µA); 0.2 µA taken (failure 18) | 97.170, 97.158, 97.149, 97.133 % | 1.022, 1.030, 1.035, 1.043 / 0.757 | 134.5 mV (0.2 µA) | 54.03° / 62.46° (0.2 µA) |
+| 4 | as 3, start-up device 0.42/4 µm into the bias (taken, then replaced by line 5) | 97.134 % | 1.042 / 0.758 | 135.0 mV | 54.0° / 62.3° |
+| 5 | bias of the M7 cascode from the ibias diode, no start-up device, bias PMOS 2, 4, 6 and 10 µm at L = 1 µm (0.2 to 1 µA); 0.2 µA taken (failure 18) | 97.170, 97.158, 97.149, 97.133 % | 1.022, 1.030, 1.035, 1.043 / 0.757 | 134.5 mV (0.2 µA) | 54.03° / 62.46° (0.2 µA) |
 
 Line 1 left most of M7's error in place and raised M9's current from 4.6 to 5.07 µA, which would move the nulling bias. Line 2 buys more efficiency for more undershoot, because the two trade through D at 1 mA. In line 3 the start-up device carried up to 80 % of M7's current at ff_hot and 1 mA. With the taken version the ss_cold start-up settles in 14.99 µs (14.64 µs before) and peaks at 1.1996 V, and the gain margin reads 26.5 dB at ss_cold and 0 mA and 19.0 dB at ff_hot and 10 mA (extracted). With `--schematic`, the enable bench reads 13.25 mV (ff_hot, 0.1 mA), the function bench 0.628 % (ss_hot), start-up settles at both loads on every corner with 1.264 V at most (ff_hot, 0 mA), and the model bench finds no Routh-Hurwitz failure at ff_hot and ss_cold, with the largest resistor-load adaptive-loop gain 0.687 and 0.7245 (0.720 before). The whole sign-off run with the change is in the results tables of the README and the datasheet.
 
