@@ -66,6 +66,7 @@ LINE_UP, LINE_DOWN, LINE_END = 5e-6, 20e-6, 35e-6
 STARTUP_RAMP = 10e-6
 
 SETTLE_BAND = 0.01
+PATH_NOTE = "slew-enhancement path in place, extracted ponar_pass, other blocks from schematics, 100 pF load"
 NOISE_BANDS = [(10.0, 100e3), (10.0, 100e6)]
 
 
@@ -416,6 +417,23 @@ def save(plot, key):
         raise DatasheetError(f"{PLOTS[key]} is {size} bytes, over {MAX_PLOT_BYTES}")
 
 
+def edge_plot(curves, edges, span, label, note, key):
+    """Two panels of vout, one after each edge, for curves of (run, time, vout)."""
+    plot, axes = plt.subplots(1, 2, sharey=True, figsize=(8, 5))
+    for (start, title), panel in zip(edges, axes):
+        for run, time, vout in curves:
+            shown = (time >= start - 0.2e-6) & (time <= start + span)
+            panel.plot(time[shown] * 1e6, vout[shown], label=label(run))
+        panel.set_title(title, fontsize=10)
+        panel.set_xlabel("time (us)")
+        panel.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("vout (V)")
+    axes[0].legend(fontsize=8)
+    caption(plot, [command_pattern([run for run, _, _ in curves]), note])
+    plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2, wspace=0.08)
+    save(plot, key)
+
+
 def command_pattern(runs):
     """One command line standing for runs that differ in a few words, e.g. iload={0,1m}."""
     words = [run.command_text().split() for run in runs]
@@ -519,20 +537,9 @@ def load_step_section(runs, netlists):
                     f"{settle_release * 1e9:.0f} |")
         curves.append((run, time, vout))
 
-    plot, axes = plt.subplots(1, 2, sharey=True, figsize=(8, 5))
-    for (start, title), panel in zip([(JUDGED_STEP, "1 to 10 mA in 100 ns"), (JUDGED_RELEASE, "10 to 1 mA in 100 ns")],
-                                     axes):
-        for run, time, vout in curves:
-            shown = (time >= start - 0.2e-6) & (time <= start + 1.5e-6)
-            panel.plot(time[shown] * 1e6, vout[shown], label=f"{run.corner}, {run.at['vdd']} V")
-        panel.set_title(title, fontsize=10)
-        panel.set_xlabel("time (us)")
-        panel.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("vout (V)")
-    axes[0].legend(fontsize=8)
-    caption(plot, [command_pattern(runs), "extracted ponar_pass, other blocks from schematics, 100 pF load"])
-    plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2, wspace=0.08)
-    save(plot, "load_step")
+    edge_plot(curves, [(JUDGED_STEP, "1 to 10 mA in 100 ns"), (JUDGED_RELEASE, "10 to 1 mA in 100 ns")], 1.5e-6,
+              lambda run: f"{run.corner}, {run.at['vdd']} V",
+              "extracted ponar_pass, other blocks from schematics, 100 pF load", "load_step")
 
     return [
         "## Load step",
@@ -714,21 +721,8 @@ def zero_step_section(runs, netlists, corners):
         if run.at["istep"] == "10m" and run.corner in STEP_CORNERS:
             curves.append((run, time, vout))
 
-    plot, axes = plt.subplots(1, 2, sharey=True, figsize=(8, 5))
-    for (start, title), panel in zip([(ZERO_STEP, "0 to 10 mA in 100 ns"), (ZERO_RELEASE, "10 mA to 0 in 100 ns")],
-                                     axes):
-        for run, time, vout in curves:
-            shown = (time >= start - 0.2e-6) & (time <= start + 3e-6)
-            panel.plot(time[shown] * 1e6, vout[shown], label=run.corner)
-        panel.set_title(title, fontsize=10)
-        panel.set_xlabel("time (us)")
-        panel.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("vout (V)")
-    axes[0].legend(fontsize=8)
-    caption(plot, [command_pattern([run for run, _, _ in curves]),
-                   "slew-enhancement path in place, extracted ponar_pass, other blocks from schematics, 100 pF load"])
-    plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2, wspace=0.08)
-    save(plot, "zero_step")
+    edge_plot(curves, [(ZERO_STEP, "0 to 10 mA in 100 ns"), (ZERO_RELEASE, "10 mA to 0 in 100 ns")], 3e-6,
+              lambda run: run.corner, PATH_NOTE, "zero_step")
 
     rows = []
     for name, corner in corners.items():
@@ -784,21 +778,8 @@ def line_step_section(runs, netlists):
         if run.corner in STEP_CORNERS and run.at["iload"] == "0":
             curves.append((run, time, vout))
 
-    plot, axes = plt.subplots(1, 2, sharey=True, figsize=(8, 5))
-    for (start, title), panel in zip([(LINE_UP, "input 1.6 to 1.95 V in 100 ns"),
-                                      (LINE_DOWN, "input 1.95 to 1.6 V in 100 ns")], axes):
-        for run, time, vout in curves:
-            shown = (time >= start - 0.2e-6) & (time <= start + 5e-6)
-            panel.plot(time[shown] * 1e6, vout[shown], label=f"{run.corner}, zero load")
-        panel.set_title(title, fontsize=10)
-        panel.set_xlabel("time (us)")
-        panel.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("vout (V)")
-    axes[0].legend(fontsize=8)
-    caption(plot, [command_pattern([run for run, _, _ in curves]),
-                   "slew-enhancement path in place, extracted ponar_pass, other blocks from schematics, 100 pF load"])
-    plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2, wspace=0.08)
-    save(plot, "line_step")
+    edge_plot(curves, [(LINE_UP, "input 1.6 to 1.95 V in 100 ns"), (LINE_DOWN, "input 1.95 to 1.6 V in 100 ns")],
+              5e-6, lambda run: f"{run.corner}, zero load", PATH_NOTE, "line_step")
 
     return [
         "## Line step",
