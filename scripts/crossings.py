@@ -56,9 +56,10 @@ def build_config(project, limits, crossings=CROSSINGS):
 
         # a row listing every standard corner goes to every crossing by name, because
         # signoff takes a sampled row without a corner list at one corner only
-        kept = {key: value for key, value in row.items() if key not in ("corners", "reason")}
+        kept = {key: value for key, value in row.items() if key != "corners"}
         if corners is not None:
             kept["corners"] = [corner["name"] for corner in crossings]
+            kept.pop("reason", None)
         rows.append(kept)
     config["spec"] = rows
     return config, left_out

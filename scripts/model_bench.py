@@ -174,6 +174,9 @@ def extraction_deck(header, netlist, core, points):
             for name in names:
                 lines.append(f"let {name} = {VECTORS[name]}")
             lines.append(f"wrdata {test}.txt {' '.join(names)}")
+
+            # every plot keeps all vectors, about 4 GB over a whole sweep
+            lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

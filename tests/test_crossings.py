@@ -53,3 +53,13 @@ def test_config_round_trip():
 def test_config_unknown_value():
     with pytest.raises(crossings.CrossingError):
         crossings.toml_value(None)
+
+
+def test_config_keeps_reason_without_corners():
+    project = dict(PROJECT, spec=[{"name": "line", "figure": "enable.vout_off_mv", "max": 60,
+                                   "reason": "own input steps"}])
+    config, _ = crossings.build_config(project, LIMITS)
+    line = [row for row in config["spec"] if row["name"] == "line"][0]
+    spread = [row for row in config["spec"] if row["name"] == "spread"][0]
+    assert line["reason"] == "own input steps"
+    assert "reason" not in spread

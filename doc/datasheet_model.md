@@ -7,36 +7,36 @@ schematic. The transistor rows simulate that same netlist.
 | load | supply rejection at 1 MHz, model | same, transistors |
 |---|---|---|
 | 0 mA | 9.3 dB | 11.6 dB |
-| 1 mA | 10.4 dB | 10.7 dB |
-| 10 mA | 23.1 dB | 23.9 dB |
+| 1 mA | 10.2 dB | 10.5 dB |
+| 10 mA | 22.9 dB | 23.8 dB |
 
 | load | line regulation, model | same, transistors (1.6 to 1.95 V) |
 |---|---|---|
 | 0 mA | 0.318 mV/V | 0.239 mV/V |
-| 1 mA | 0.223 mV/V | 0.201 mV/V |
-| 10 mA | 0.212 mV/V | 0.170 mV/V |
+| 1 mA | 0.223 mV/V | 0.183 mV/V |
+| 10 mA | 0.212 mV/V | 0.148 mV/V |
 
 | output drop from 0 to 10 mA | model | transistors |
 |---|---|---|
-| 1.8 V | 2.308 mV | 1.889 mV |
+| 1.8 V | 2.310 mV | 1.895 mV |
 
 | load | model DC output impedance |
 |---|---|
-| 0 mA | 37.37 Ω |
+| 0 mA | 37.38 Ω |
 | 0.01 mA | 18.17 Ω |
-| 0.02 mA | 11.83 Ω |
-| 0.05 mA | 5.632 Ω |
-| 0.1 mA | 2.925 Ω |
+| 0.02 mA | 11.84 Ω |
+| 0.05 mA | 5.634 Ω |
+| 0.1 mA | 2.926 Ω |
 | 0.2 mA | 1.456 Ω |
-| 0.5 mA | 0.5725 Ω |
-| 1 mA | 0.2905 Ω |
-| 2 mA | 0.154 Ω |
-| 3 mA | 0.1087 Ω |
-| 4 mA | 0.08589 Ω |
-| 5 mA | 0.07203 Ω |
-| 6 mA | 0.06268 Ω |
-| 7 mA | 0.05593 Ω |
-| 8 mA | 0.05081 Ω |
-| 9 mA | 0.04679 Ω |
-| 10 mA | 0.04356 Ω |
-| 11 mA | 0.04089 Ω |
+| 0.5 mA | 0.5727 Ω |
+| 1 mA | 0.2907 Ω |
+| 2 mA | 0.1542 Ω |
+| 3 mA | 0.1089 Ω |
+| 4 mA | 0.08605 Ω |
+| 5 mA | 0.07217 Ω |
+| 6 mA | 0.0628 Ω |
+| 7 mA | 0.05602 Ω |
+| 8 mA | 0.05089 Ω |
+| 9 mA | 0.04686 Ω |
+| 10 mA | 0.04361 Ω |
+| 11 mA | 0.04094 Ω |
