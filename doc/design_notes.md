@@ -177,25 +177,37 @@ The undershoot grows by 2.6 mV with the array's own wiring and junction capacita
 
 ## Corner crossings
 
-`make crossings` runs every row outside CI at six crossings of the corners in a temporary configuration under build/, on the extracted array: ss_cold at 1.95 V, ff_hot at 1.6 V, and ss at both temperatures with low resistors and capacitors against ff at both temperatures with high ones. The generated table is doc/crossings.md. The review of the first landing ran the same crossings on the landed schematic and read 1.23592 V for the mismatch row at ff_hot with high passives, and 50.9° of zero-load phase margin there. After failures 9 to 13 every row is met at every crossing, and no block stops working there.
+`make crossings` runs every row outside CI at six crossings of the corners in a temporary configuration under build/, on the extracted array: ss_cold at 1.95 V, ff_hot at 1.6 V, and ss at both temperatures with low resistors and capacitors against ff at both temperatures with high ones. The generated table is doc/crossings.md, from commit 7022cff's netlists (the same as the sign-off run's, with ponar_slew in place). The review of the first landing ran the same crossings on the landed schematic and read 1.23592 V for the mismatch row at ff_hot with high passives, and 50.9° of zero-load phase margin there. After failures 9 to 13 every row of the specification is met at every crossing, and no block stops working there.
 
-| row | worst at a crossing | crossing | worst at the sign-off corners |
-|---|---|---|---|
-| function | 0.621 % | ss_cold_1v95 | 0.634 % |
-| phase_margin | 53.4° | ss_cold_1v95, 0 mA | 54.0° |
-| gain_margin | 16.1 dB | ff_cold_rc_high, 0.1 mA | 15.9 dB |
-| undershoot | 134.1 mV | ss_hot_rc_low | 132.5 mV |
-| vout_accuracy | 1.2039 V | ff_hot_rc_high, 1.95 V | 1.2028 V |
-| vout_mismatch | 1.1738 to 1.2291 V | ff_hot_rc_high, 1.95 V | 1.174 to 1.2275 V |
-| dropout | 128.2 mV | ss_cold_rc_low | 127.9 mV |
-| psr | 22.4 dB | ff_hot_rc_high | 21.7 dB |
-| efficiency | 97.077 % | ff_hot_rc_high | 97.050 % |
-| startup_settle | 13.4 µs | ss_cold_1v95, 10 mA | 14.6 µs |
-| startup_overshoot | 1.2835 V | ff_hot_1v6, 0 mA | 1.265 V |
-| startup_adaptive | 0.759 | ss_cold_rc_low | 0.758 |
-| enable_off | 18.2 mV | ff_hot_rc_high, 0.1 mA | 13.2 mV |
+| row | worst at a crossing | crossing |
+|---|---|---|
+| function | 0.640 % | ss_cold_1v95 |
+| phase_margin | 53.2° | ss_cold_1v95, 0 mA |
+| gain_margin | 16.6 dB | ff_cold_rc_high, 0.1 mA |
+| undershoot | 137.4 mV | ss_hot_rc_low |
+| vout_accuracy | 1.2039 V | ff_hot_rc_high, 1.95 V |
+| vout_mismatch | 1.1746 to 1.2293 V | ff_hot_rc_high, 1.95 V |
+| dropout | 128.2 mV | ss_cold_rc_low |
+| psr | 21.9 dB | ff_hot_rc_high |
+| efficiency | 97.185 % | ff_hot_rc_high |
+| startup_settle | 13.4 µs | ss_cold_1v95, 10 mA |
+| startup_overshoot | 1.2924 V | ss_hot_rc_low, 0 mA |
+| startup_adaptive | 0.758 | ss_cold_rc_low |
+| model_agreement | 3.72° | ss_cold_rc_low, 1 mA |
+| enable_off | 24.8 mV | ff_hot_rc_high, 0.1 mA |
+| step_zero_dip | 799.3 mV (missed) | ss_hot_rc_low |
+| step_zero_small_dip | 283.2 mV (missed) | ss_hot_rc_low |
+| release_peak | 1.456 V (missed) | ss_hot_rc_low |
+| step_ringing | 6.68 mV (missed) | ff_hot_rc_high, 1 mA |
+| line_step | 151.9 mV (missed) | ss_cold_rc_low, zero load |
+| line_step_settle | 4.03 µs | ff_cold_rc_high, zero load |
+| slew_idle_na | 7.18 nA | ff_hot_rc_high, zero load, 3σ of 30 samples |
 
-The crossing figures are from `make crossings` at commit 5ed5ae4, the sign-off figures from `signoff run signoff/ponar.toml` on the same netlists. Several rows are a little worse at a crossing than at any sign-off corner (phase margin, undershoot, accuracy, mismatch, dropout, overshoot and enable), and every one keeps its margin. The sense-ratio row belongs to the drawn array's own configuration, so it was run at the same six crossings by hand, in a temporary copy of signoff/ponar_pass.toml under build/ with the crossings as its corners (`signoff run build/crossings/ponar_pass_crossings.toml --only spec`). signoff refuses that configuration's corner set, which has no typical corner, but it ran the row: B from 97.78 (ff_hot at 1.6 V, 1 mA) to 103.34 (ff_cold with high passives, 10 mA), all within 95 to 105.
+Two rows needed a second run. The routh_hurwitz row read no value at ss_hot_rc_low, because the model bench's ngspice grew to 4 GB and was killed by the kernel's memory guard while the datasheet runs shared the machine. Every AC plot of the bench kept all of its vectors, and the bench now destroys them after each test (0.45 GB at most, `signoff sim signoff/ponar.toml model --corner ss_hot`). The crossing was then run again with the fix (`signoff sim build/crossings/ponar_crossings.toml model --corner ss_hot_rc_low`): rh_failures 0, the largest resistor-load adaptive-loop gain 0.429, and pm_error_deg 3.21° at 1 mA. The line-step rows were not measured in the first run because scripts/crossings.py dropped every row's `reason`, and theirs says why their bench ignores the corner's input. The script now keeps a reason where the row lists no corners, and the rows were run on their own (`signoff sim build/crossings/ponar_crossings.toml line_step`), so doc/crossings.md still shows them as not measured and the table above gives their figures.
+
+One row that holds at every sign-off corner is missed at a crossing. step_ringing reads 6.68 mV at ff_hot with high passives and 1 mA, against 2.8 mV at ff_hot: the 1 mA step from zero load leaves a slow tail after the dip side's pull-down. It is listed here and not mended. The start-up peak rises from 1.2835 V at the crossings before the path to 1.2924 V, and enable_off from 18.2 to 24.8 mV (ff_hot_rc_high, 0.1 mA), both within their rows. The enable figure also rose at the sign-off corner ff_hot (13.2 to 17.3 mV); its cause in the path was not traced.
+
+The sense-ratio row belongs to the drawn array's own configuration, so it was run at the same six crossings by hand before the path was added, in a temporary copy of signoff/ponar_pass.toml under build/ with the crossings as its corners (`signoff run build/crossings/ponar_pass_crossings.toml --only spec`). signoff refuses that configuration's corner set, which has no typical corner, but it ran the row: B from 97.78 (ff_hot at 1.6 V, 1 mA) to 103.34 (ff_cold with high passives, 10 mA), all within 95 to 105. The path does not touch the array, and that run was not repeated.
 
 ## Loop model
 
