@@ -137,7 +137,7 @@ The landed netlists, benches and waveforms were read, and the cases below were r
 Cases from the review of the slew-enhancement plan
 --------------------------------------------------
 
-The slew-enhancement and drawn-block sections of the plan were reviewed before the path was built. Its first form compared vout with a slow copy of itself. The built path, ``ponar_slew``, takes ref_half against fb_amp in pairs of its own. Figures are from ``signoff sim signoff/ponar.toml BENCH`` on the extracted pass array unless a line says otherwise.
+The slew-enhancement and drawn-block sections of the plan were reviewed before the path was built. Its first form compared vout with a slow copy of itself. The built path, ``ponar_slew``, takes ref_half against fb_amp in pairs of its own. Figures are from the sign-off run of the README's results table (``.ci/run`` at commit fd58d30), on the extracted pass array.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ The slew-enhancement and drawn-block sections of the plan were reviewed before t
      - A rise detector against a slow copy of vout clamps every intended rise, so the output after en rises at 2.1 us is still at 0.4 to 0.7 V in the zero-load window, and start-up at ss_hot settles after 20 us.
      - blocks
      - Both detectors compare ref_half with fb_amp, so they act on the loop's own error. The rise side acts only above regulation.
-     - Function rows at every corner (0.156 % at tt and 0.230 % at ff_hot with the rise side alone), startup_settle (13.5 us at ss_hot, 10 mA), and the enable bench's settling figure.
+     - Function rows at every corner (0.65 % worst, ss_hot), startup_settle (14.6 us worst, ss_cold, 10 mA; 13.3 us at ss_hot), and the enable bench's settling figure.
    * - 14
      - At zero load a stored copy holds the release excursion, and the two sides alternate with a period near 0.7 us.
      - blocks
@@ -162,12 +162,12 @@ The slew-enhancement and drawn-block sections of the plan were reviewed before t
      - The idle budget of 150 to 300 nA per output device moves the ff_hot mismatch bound to 1.2425 V, and 150 uA of peak current leaves a 157 mV dip.
      - likely miss
      - Class-B outputs, at most 10 nA at the +3 sigma sample (row ``slew_idle_na``). The peak pull-down reached only about 33 uA, because the detectors' bias is held at a fraction of a microampere.
-     - slew_idle_na over 30 samples at every corner (7.6 nA at most at ff_hot in the design runs), vout_mismatch and dc rows in the sign-off run. step_zero_dip is missed (674 mV at ss_hot) and stands in the pending list.
+     - slew_idle_na over 30 samples at every corner (7.17 nA at ff_hot and zero load, mean + 3 sigma, in the sign-off run of the README's results), vout_mismatch and dc rows in the sign-off run. step_zero_dip is missed (674 mV at ss_hot) and stands in the pending list.
    * - 16
      - A sourcing PMOS from vin whose gate rests near vout conducts 12 to 24 uA at ff_hot and 1.95 V.
      - blocks
      - The gate pull-up is a PMOS mirror of a diode on vin, fed in current mode by a class-B NMOS driver, with a 20 nA dead zone.
-     - vout_accuracy at ff_hot and ff_cold at both input ends (1.2028 V and 1.1981 V in the design runs), line_step_settle at 0 and 10 mA (4.09 us worst). line_step is missed at zero load (144.8 mV) and stands in the pending list.
+     - vout_accuracy at ff_hot and ff_cold at both input ends (1.2028 V and 1.1981 V in the sign-off run), line_step_settle at 0 and 10 mA (4.09 us worst). line_step is missed at zero load (144.8 mV) and stands in the pending list.
    * - 17
      - A drawn block's row on its nominal DC figure reads the schematic exactly, so a grouped pair passes LVS and every row.
      - risk

@@ -31,32 +31,46 @@ The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' ret
 
 ## Results
 
-Every row of the specification from one `signoff run signoff/ponar.toml`, and the sense ratio from one `signoff run signoff/ponar_pass.toml`, both from `.ci/run` on a clean clone of commit 4a1d7bc. The pass array is drawn and extracted (capacitance only), and every bench of both runs simulates the extracted array with the other four blocks from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch row, over 30 fixed-seed samples at each corner. doc/design_notes.md compares every row with an all-schematic run, and doc/crossings.md gives the same rows at six corner crossings.
+Every row from one `signoff run signoff/ponar.toml`, and the sense ratio from one `signoff run signoff/ponar_pass.toml`, both from `.ci/run` on a clean clone of commit fd58d30. The pass array is drawn and extracted (capacitance only), and every bench of both runs simulates the extracted array with the other five blocks from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch rows, over 30 fixed-seed samples at each corner. The verdict of the regulator's run is SIGNOFF OPEN, because the four missed rows of the slew-enhancement path stand in signoff/pending. doc/crossings.md gives the same rows at six corner crossings.
 
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
-| function_typical: output error, enable and load sequence | ≤ 3 % | 0.16 % | | extracted array | met |
-| function | ≤ 3 % | 0.16 % | 0.63 % (ss_hot) | extracted array | met |
-| phase_margin at 0, 0.1, 1, 10 mA | ≥ 45° | 55.2° (0 mA) | 54.0° (ss_cold, 0 mA) | extracted array | met |
-| gain_margin at 0, 0.1, 1, 10 mA | ≥ 10 dB | 19.8 dB (0.1 mA) | 16.1 dB (ff_cold, 0.1 mA) | extracted array | met |
-| undershoot, 1 to 10 mA in 100 ns at 1.6 V | ≤ 150 mV | 102.4 mV | 135.0 mV (ss_hot) | extracted array | met |
-| undershoot_stretch | ≤ 60 mV | 102.4 mV | 135.0 mV (ss_hot) | extracted array | missed, stretch |
-| vout_accuracy at 0 and 10 mA, 1.6 and 1.95 V | 1.164 to 1.236 V | 1.1984 V | 1.2029 V (ff_hot) | extracted array | met |
-| vout_mismatch, mean ± 3σ | 1.164 to 1.236 V | 1.1750 to 1.2250 V | 1.1736 V (ff_cold), 1.2276 V (ff_hot) | extracted array | met |
+| function_typical: output error, enable and load sequence | ≤ 3 % | 0.14 % | | extracted array | met |
+| function | ≤ 3 % | 0.14 % | 0.65 % (ss_hot) | extracted array | met |
+| phase_margin at 0, 0.1, 1, 10 mA | ≥ 45° | 55.0° (0 mA) | 53.8° (ss_cold, 0 mA) | extracted array | met |
+| gain_margin at 0, 0.1, 1, 10 mA | ≥ 10 dB | 19.7 dB (0.1 mA) | 16.0 dB (ff_cold, 0.1 mA) | extracted array | met |
+| undershoot, 1 to 10 mA in 100 ns at 1.6 V | ≤ 150 mV | 102.8 mV | 135.6 mV (ss_hot) | extracted array | met |
+| undershoot_stretch | ≤ 60 mV | 102.8 mV | 135.6 mV (ss_hot) | extracted array | missed, stretch |
+| vout_accuracy at 0 and 10 mA, 1.6 and 1.95 V | 1.164 to 1.236 V | 1.1984 V | 1.2028 V (ff_hot) | extracted array | met |
+| vout_mismatch, mean ± 3σ | 1.164 to 1.236 V | 1.1760 to 1.2252 V | 1.1747 V (ff_cold), 1.2277 V (ff_hot) | extracted array | met |
 | dropout at 10 mA | ≤ 300 mV | 90.7 mV | 127.9 mV (ss_cold) | extracted array | met |
-| psr at 1 MHz, 10 mA | ≥ 18 dB | 23.9 dB | 21.7 dB (ss_hot) | extracted array | met |
-| psr_stretch | ≥ 28 dB | 23.9 dB | 21.7 dB (ss_hot) | extracted array | missed, stretch |
-| efficiency at 10 mA | ≥ 97 % | 97.33 % | 97.13 % (ff_hot) | extracted array | met |
-| quiescent_current at 0 mA, tt only | ≤ 90 µA | 25.8 µA | | extracted array | met |
-| startup_settle, 10 µs ramp, 0 and 10 mA | ≤ 20 µs | 11.4 µs (10 mA) | 15.0 µs (ss_cold, 10 mA) | extracted array | met |
-| startup_overshoot | ≤ 1.32 V | 1.213 V | 1.265 V (ff_hot, 0 mA) | extracted array | met |
-| startup_adaptive, I_AB over I_pass/100 | ≥ 0.5 | 0.92 | 0.76 (ss_cold) | extracted array | met |
+| psr at 1 MHz, 10 mA | ≥ 18 dB | 23.8 dB | 21.6 dB (ss_hot) | extracted array | met |
+| psr_stretch | ≥ 28 dB | 23.8 dB | 21.6 dB (ss_hot) | extracted array | missed, stretch |
+| efficiency at 10 mA | ≥ 97 % | 97.34 % | 97.16 % (ff_hot) | extracted array | met |
+| quiescent_current at 0 mA, tt only | ≤ 90 µA | 27.6 µA | | extracted array | met |
+| startup_settle, 10 µs ramp, 0 and 10 mA | ≤ 20 µs | 11.3 µs (10 mA) | 14.6 µs (ss_cold, 10 mA) | extracted array | met |
+| startup_overshoot | ≤ 1.32 V | 1.215 V | 1.267 V (ff_hot, 0 mA) | extracted array | met |
+| startup_adaptive, I_AB over I_pass/100 | ≥ 0.5 | 0.91 | 0.76 (ss_cold) | extracted array | met |
 | sense_ratio B at 1 and 10 mA (drawn array alone) | 95 to 105 | 101.1 to 101.7 | 97.98 (ff_hot, 1 mA), 103.33 (ff_cold, 10 mA) | extracted array | met |
-| enable_off, the project's own row: output with en low at 0.1 and 10 mA | ≤ 50 mV | 2.9 mV | 13.2 mV (ff_hot, 0.1 mA) | extracted array | met |
-| model_agreement: model against transistors, PM at 1 and 10 mA | ≤ 5° | 2.52° (1 mA) | 3.04° (ff_hot, 1 mA) | model, parameters from the extracted array | met |
+| model_agreement: model against transistors, PM at 1 and 10 mA | ≤ 5° | 2.53° (1 mA) | 3.04° (ff_hot, 1 mA) | model, parameters from the extracted array | met |
 | routh_hurwitz: failing points from 0 to 11 mA, sink and resistor | 0 | 0 | 0 | model, parameters from the extracted array | met |
 
-The drawn array (`ponar_pass`) is 1772.4 µm² by signoff's area figure, 48.7 × 36.4 µm, and passes the kit's KLayout DRC deck, Magic's full DRC and netgen LVS.
+The project's own rows follow. enable_off judges the output with en low. The others judge the slew-enhancement path: steps from true zero load and the release back to zero at 1.6 V, an input step from 1.6 to 1.95 V and back in 100 ns, and the idle current of the path's output devices.
+
+| row | limit | tt | worst (corner) | netlist | status |
+|---|---|---|---|---|---|
+| enable_off: output with en low at 0.1 and 10 mA | ≤ 50 mV | 2.9 mV | 17.2 mV (ff_hot, 0.1 mA) | extracted array | met |
+| step_zero_dip, 0 to 10 mA in 100 ns | ≤ 200 mV | 399.8 mV | 674.3 mV (ss_hot) | extracted array | missed, pending |
+| step_zero_small_dip, 0 to 1 mA in 100 ns | ≤ 100 mV | 188.3 mV | 240.5 mV (ss_hot) | extracted array | missed, pending |
+| release_peak, 10 mA to zero in 100 ns | ≤ 1.32 V | 1.403 V | 1.448 V (ss_hot) | extracted array | missed, pending |
+| step_ringing, from 5 µs after each edge, 1 and 10 mA | ≤ 5 mV | 2.4 mV | 3.6 mV (ss_hot, 1 mA) | extracted array | met |
+| line_step, 0 and 10 mA | ≤ 60 mV | 136.6 mV | 144.8 mV (ff_cold, 0 mA) | extracted array | missed, pending |
+| line_step_settle, within 1 % | ≤ 5 µs | 3.6 µs | 4.1 µs (ss_hot, 0 mA) | extracted array | met |
+| slew_idle_na, mean + 3σ of 30 samples, 0 and 10 mA | ≤ 10 nA | 0.02 nA | 7.17 nA (ff_hot, 0 mA) | extracted array | met |
+
+The missed rows and their attempts are in doc/design_notes.md (Slew-enhancement path). The path's detectors answer in 25 to 100 ns from their sub-microampere bias, which is too slow for a 100 ns edge on 100 pF, so the path shortens the zero-load dip by about a quarter (937 to 674 mV at ss_hot) and lowers the release peak only a little (1.480 to 1.448 V). Its phase-margin effect is 0.17° at most (doc/slew_margin.md), and it adds 0.7 to 0.8 µA of supply current.
+
+The drawn array (`ponar_pass`) is 1772.4 µm² by signoff's area figure, 48.7 × 36.4 µm, and passes the kit's KLayout DRC deck, Magic's full DRC and netgen LVS. The slew-enhancement path is not drawn. Its device area is an estimated 301 µm², gates and its one 25 µm² MIM capacitor summed from its netlist by scripts/datasheet.py without wiring or spacing (doc/datasheet_runs.md).
 
 ![ponar_pass layout](doc/ponar_pass_layout.png)
 
@@ -84,7 +98,7 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `make slew_margin` | the phase margin with and without the slew-enhancement path at every corner and load, written to doc/slew_margin.md, under a minute on 8 cores |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 10 minutes; run `make signoff` first, because the results table is read from its reports |
 
-One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 24 minutes on 8 cores at commit 4a1d7bc, with one other simulation running beside it, and about 13 minutes before that alone.
+One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 17 min 53 s on 8 cores at commit fd58d30, with 87.6 CPU-minutes of user time, and one model-bench run of a crossing beside it for its first minutes.
 
 ## Layout of the repository
 
