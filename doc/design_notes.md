@@ -291,7 +291,7 @@ Line 1 left most of M7's error in place and raised M9's current from 4.6 to 5.07
 
 ## Stretch rows
 
-The stretch rows gate nothing and are printed by every sign-off run. They now read 135.0 mV and 21.7 dB at ss_hot (extracted array, `.ci/run` at commit 4a1d7bc; 132.5 mV before failure 17, sign-off run). No new attempt at either was made with the drawn array. The attempts so far:
+The stretch rows gate nothing and are printed by every sign-off run. They now read 135.6 mV and 21.6 dB at ss_hot (extracted array, `.ci/run` at commit fd58d30; 132.5 mV before failure 17, 135.0 mV before failure 18 and the slew-enhancement path). The path trips only after 40 to 80 mV at the pair and answers too late to shorten the 1 to 10 mA step. The attempts so far:
 
 | row | attempt | figure | run |
 |---|---|---|---|
@@ -302,3 +302,4 @@ The stretch rows gate nothing and are printed by every sign-off run. They now re
 | undershoot_stretch (60 mV) | M7 = M6/10 | 124.5 mV at ss_hot | first plain load-step deck, ss_hot |
 | | b = 1 | 91.6 mV, but GM 4.5 dB at ff_cold 1 mA | first plain load-step deck at ss_hot, loop bench at ff_cold |
 | | CM 3 pF, tail 12 µA, 5 µm units (sweep point 16) | 119.8 mV | `make sweep`, first netlists |
+| | slew-enhancement path (ponar_slew) | 135.6 mV at ss_hot | `.ci/run` at commit fd58d30 |
