@@ -133,7 +133,7 @@ Output noise density at 0, 1 and 10 mA, tt, an estimate from `.noise` (extracted
 
 ![Load steps from zero load](datasheet_zero_step.png)
 
-From zero load the loop is slow (tail 8 µA, crossover about 0.5 MHz), so a step out of zero load dips far more than the judged 1 to 10 mA step, and the slew-enhancement path picks up only part of it. The project's own rows for these steps are missed and stand in signoff/pending: a 0 to 10 mA step in 100 ns at 1.6 V dips 267 to 674 mV (200 mV aim), a 0 to 1 mA step 136 to 241 mV (100 mV aim), and the release from 10 mA to zero peaks at 1.364 to 1.448 V (1.32 V aim), the worst at ss_hot every time (extracted, `signoff sim signoff/ponar.toml step_zero --samples 0`). Without the path the same steps dipped 572 to 937 mV and peaked at up to 1.480 V. The output settles without ringing, within 3.6 mV peak to peak from 5 µs after each edge. A domain that switches on from zero load must tolerate the dip or keep a minimum load. doc/datasheet_runs.md has the waveforms' table at the input of each corner.
+From zero load the loop is slow (tail 8 µA, crossover about 0.5 MHz), so a step out of zero load dips far more than the judged 1 to 10 mA step, and the slew-enhancement path picks up only part of it. The project's own rows for these steps are missed and stand in signoff/pending: a 0 to 10 mA step in 100 ns at 1.6 V dips 267 to 674 mV (200 mV aim), a 0 to 1 mA step 136 to 241 mV (100 mV aim), and the release from 10 mA to zero peaks at 1.364 to 1.448 V (1.32 V aim), the worst at ss_hot every time (extracted, `signoff sim signoff/ponar.toml step_zero --samples 0`). Without the path the same steps dipped 572 to 937 mV and peaked at up to 1.480 V. Once the pass gate has caught up, the 0 to 10 mA step overshoots within about 100 ns of the dip, to 1.483 V at ss_hot and 1.402 V at tt at 1.6 V (1.386 V and 1.355 V without the path), which no row judges. The output then settles without ringing, within 3.6 mV peak to peak from 5 µs after each edge. A domain that switches on from zero load must tolerate the dip or keep a minimum load. doc/datasheet_runs.md has the waveforms' table at the input of each corner.
 
 ![Line step](datasheet_line_step.png)
 

@@ -266,7 +266,7 @@ The planted fault tests/faults/abl_mirror_decade.patch draws M8' ten times too w
 
 No row of the specification that the transistors carry is missed, on the extracted array or at the crossings. These points are known and no row judges them:
 
-- The steps from zero load and the zero-load line step miss the slew-enhancement path's own rows (Slew-enhancement path above). The 0 to 1 mA step of the function bench, which no row judges, dips with the path in place as well.
+- The steps from zero load and the zero-load line step miss the slew-enhancement path's own rows (Slew-enhancement path above). The 0 to 10 mA step from zero load also overshoots once the gate has caught up, within about 100 ns of the dip: 1.483 V at ss_hot and 1.402 V at tt with the path, against 1.386 V and 1.355 V without it (1.6 V; copies of benches/step_zero.sp with a maximum taken from 3 to 5 µs, run through signoff/ponar.toml and through the phase-margin script's copy without the path). The datasheet's plot at tt and 1.8 V shows 1.53 V. No row judges this peak, which exceeds the 1.32 V of the release and start-up rows, so the path makes this figure worse while it improves the dip. The 0 to 1 mA step of the function bench, which no row judges, dips with the path in place as well.
 - The output noise is 1.1 to 1.3 µV/√Hz at 1 kHz, and about half of its power is the flicker noise of the OTA's output mirrors M3 and M3' (`.noise` estimate, tt, `make datasheet`). No row judges it, and the clock and data recovery domain's own budget for it is not known here.
 - The efficiency margin at ff_hot is about 18 µA (97.158 % with the path in place) after failures 17 and 18. The rest of D's error there is M8' (its drain on the tail has 0.22 V more than M8's diode) and some of M7, whose drain now sits 0.10 to 0.15 V below `sense`. Matching M8's drain to the tail would need a bias that tracks the tail, which no port of `ponar_abl` carries, so it was not tried. Over 30 fixed-seed samples at ff_hot and 10 mA the efficiency spreads from 96.925 to 97.331 % (σ 0.092 %; `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`, extracted array). No row takes the efficiency over mismatch yet, and some samples still read below 97 %.
 - The model bench takes 82 to 108 s at each corner (the bench times above), over the minute that every bench is held to. It was 98 to 205 s before failure 18.
