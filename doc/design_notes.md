@@ -121,7 +121,7 @@ The rise threshold at ff_cold, 52 mV nominal with σ 7.6 mV, is 1 mV short of 3�
 
 ### Attempts at the missed rows
 
-Each ran `signoff sim signoff/ponar.toml step_zero --corner CORNER --at iload=LOAD` on the extracted array (ff corners with `--at vdd=1.6`), on edited copies of ip/ponar_slew.spice. Lines D1 to D3 ran with the dip side alone, D4 to D7 with both sides.
+Each ran `signoff sim signoff/ponar.toml step_zero --corner CORNER --at iload=LOAD` on the extracted array (ff corners with `--at vdd=1.6`), on edited copies of ip/ponar_slew.spice. Lines D1 to D3 ran with the dip side alone, D4 to D7 with both sides. Lines L1 to L3 are attempts at the line step and the release on the final netlist, each with `line_step --corner ss_hot,ff_cold --at iload=0`, `step_zero --corner ss_hot,ss_cold --at iload=10m --at vdd=1.6` and `slew_idle --corner ff_hot --at iload=0`.
 
 | # | change | dip 10 mA / 1 mA, ss_hot | other | kept |
 |---|---|---|---|---|
@@ -138,8 +138,11 @@ Each ran `signoff sim signoff/ponar.toml step_zero --corner CORNER --at iload=LO
 | R4 | 0.2 pF from fb_amp to `rdet` | 1.482 V | ringing 23.6 mV after the release | no |
 | R5 | follower from vin holding `rdet` just below the driver's threshold, 1/0.5 µm | 1.409 V, ff_hot 1.392 V | one of 30 samples put 34 µA into xmo_sh (ff_hot, zero load) | no |
 | R6 | same follower at 0.42/6 µm | 1.430 V, ff_hot 1.418 V | idle 7.7 nA at most, but after re-enable at ff_hot and 0.1 mA the output stayed 60 mV low for 40 µs (enable bench) | no |
+| L1 | rise detector's tail and sink reference doubled (0.7 to 1.4 µA), same threshold ratio | release 1.428 V, ss_cold 1.360 V; line step at zero load 127.6 mV (ss_hot), 129.2 mV (ff_cold) | idle 4.7 nA at ff_hot | no |
+| L2 | rise threshold lowered: the sink takes half the tail in place of 5/8 | release 1.404 V; line step 115.5 mV (ss_hot) | at ff_cold the shunt fires at rest: line step 334 mV, not settled in 15 µs | no |
+| L3 | L1 and L2 together | release 1.371 V, ss_cold 1.307 V; line step 106.5 mV (ss_hot), 91.3 mV (ff_cold), settling 1.7 µs | idle 4.7 nA at ff_hot; 30 samples at ff_cold read below 0.001 nA | no |
 
-Every stronger or earlier dip pull-down pulls the gate past the 1 mA point, because the detector takes 25 to 100 ns to turn off, so the charge it delivers is not matched to the error and the 1 mA step rings. The way forward is a detector that turns off within a few nanoseconds of the output's recovery: more bias at light load, where the quiescent row has room (about 12 µA at zero load at tt), or a class-AB input stage whose output current is not bounded by its idle current. Neither was tried. The cause of the stuck re-enable in R6 was not found.
+Every stronger or earlier dip pull-down pulls the gate past the 1 mA point, because the detector takes 25 to 100 ns to turn off, so the charge it delivers is not matched to the error and the 1 mA step rings. The way forward is a detector that turns off within a few nanoseconds of the output's recovery: more bias at light load, where the quiescent row has room (about 12 µA at zero load at tt), or a class-AB input stage whose output current is not bounded by its idle current. Neither was tried. The cause of the stuck re-enable in R6 was not found. L3 is the best rise side found so far, but it meets no row, its threshold at ff_cold sits close to the point where L2 fired at rest, and its 3σ offset was not measured, so it was not taken without a whole sign-off run.
 
 ## Drawn pass array
 
