@@ -763,7 +763,7 @@ def zero_step_section(runs, netlists, corners):
 def line_step_section(runs, netlists):
     rows, curves = [], []
     for run in runs:
-        time, columns = wave(run, "line_step_vout.txt", ["vout", "vin"])
+        time, columns = wave(run, "line_step_vout.txt", ["vout"])
         vout = columns["vout"]
         excursion = 0.0
         for edge, stop in ((LINE_UP, LINE_DOWN), (LINE_DOWN, LINE_END)):

@@ -122,7 +122,7 @@ def parse_summary(text, bench, corner, at=None):
             continue
         conditions = set(match["conditions"].split())
         labels = {word for word in conditions if "=" not in word}
-        if wanted <= conditions and labels <= wanted:
+        if all(any(_same_condition(word, have) for have in conditions) for word in wanted) and labels <= wanted:
             found.append(match)
     where = f"{bench} {corner}" + (f" {' '.join(sorted(wanted))}" if wanted else "")
     if not found:
@@ -148,6 +148,20 @@ def parse_summary(text, bench, corner, at=None):
             raise SimFileError(f"{where}: {match['name']} is {match['value']} in: {line}")
         figures[match["name"]] = value
     return figures
+
+
+def _same_condition(wanted, printed):
+    """True for the same word, or the same name at the same number (signoff prints iload=0 as iload=0.0)."""
+    if wanted == printed:
+        return True
+    name, equals, value = wanted.partition("=")
+    printed_name, printed_equals, printed_value = printed.partition("=")
+    if not (equals and printed_equals and name == printed_name):
+        return False
+    try:
+        return spice_number(value) == spice_number(printed_value)
+    except SimFileError:
+        return False
 
 
 def _condition_words(at):

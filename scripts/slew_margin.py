@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from crossings import to_toml
-from simfiles import RESULT_LINE, SimFileError, parse_summary, spice_number
+from simfiles import SimFileError, parse_summary
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = Path("signoff/ponar.toml")
@@ -70,8 +70,7 @@ def write_copy(project, limits):
     core.write_text(without_block(core.read_text()))
     (ROOT / COPY / "benches").mkdir(exist_ok=True)
     shutil.copy(ROOT / "benches" / "loop.sp", ROOT / COPY / "benches" / "loop.sp")
-    (ROOT / CONFIG).write_text(to_toml(build_config(project, limits)).replace("scripts/crossings.py",
-                                                                              "scripts/slew_margin.py"))
+    (ROOT / CONFIG).write_text(to_toml(build_config(project, limits), "scripts/slew_margin.py"))
 
 
 # runs and table
@@ -90,27 +89,13 @@ def run(config, out):
     return result.stdout
 
 
-def printed_load(text, corner, load):
-    """The iload condition as signoff printed it (0 comes back as 0.0), or load where no line has it."""
-    for line in text.splitlines():
-        match = RESULT_LINE.fullmatch(line.strip())
-        if not match or (match["bench"], match["corner"]) != ("loop", corner):
-            continue
-        for word in match["conditions"].split():
-            key, _, value = word.partition("=")
-            if key == "iload" and spice_number(value) == spice_number(load):
-                return value
-    return load
-
-
 def margins(text):
     """{(corner, load): pm_deg} from the output of the loop runs."""
     found = {}
     for corner in CORNERS:
         for load in LOADS:
             try:
-                figures = parse_summary(text, "loop", corner, {"iload": printed_load(text, corner, load)})
-                found[corner, load] = figures["pm_deg"]
+                found[corner, load] = parse_summary(text, "loop", corner, {"iload": load})["pm_deg"]
             except (SimFileError, KeyError) as error:
                 raise MarginError(f"no phase margin at {corner} iload={load}: {error}") from None
     return found

@@ -148,6 +148,14 @@ def test_good_line():
     assert parse_summary(LOOP_OUTPUT, "loop", "ss_hot")["gm_db"] == 21.9
 
 
+def test_condition_read_as_number():
+    output = LOOP_OUTPUT.replace("loop tt iload=0:", "loop tt iload=0.0:")
+    assert parse_summary(output, "loop", "tt", {"iload": "0"})["pm_deg"] == 55.153
+    assert parse_summary(output, "loop", "tt", {"iload": "1e-3"})["pm_deg"] == 73.139
+    with pytest.raises(SimFileError, match="no result line"):
+        parse_summary(output, "loop", "tt", {"iload": "10m"})
+
+
 def test_line_with_conditions_but_no_at():
     output = "load_step ss_hot vdd=1.6: vout_min_v=1.0761, undershoot_mv=124.1, overshoot_mv=125.2\n"
     assert parse_summary(output, "load_step", "ss_hot") == {"vout_min_v": 1.0761, "undershoot_mv": 124.1, "overshoot_mv": 125.2}

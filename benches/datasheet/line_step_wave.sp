@@ -28,12 +28,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(vout) v(vin)
+save v(vout)
 tran 2n 35u 0 5n
 
 let vout = v(vout)
-let vin = v(vin)
-wrdata line_step_vout.txt vout vin
+wrdata line_step_vout.txt vout
 
 * settled levels before each edge and at the end of each window
 meas tran before_up_v avg v(vout) from=4u to=5u
