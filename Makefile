@@ -35,9 +35,9 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# the drawn pass array, build/gds/ponar_pass.gds
+# the drawn blocks, build/gds/CELL.gds
 layout:
-	$(LAYOUT_PYTHON) layout/ponar_pass.py
+	@for script in layout/ponar_*.py; do $(LAYOUT_PYTHON) $$script || exit 1; done
 
 # the Verilog-A loop, build/model/ponar.osdi
 model: build/model/ponar.osdi
