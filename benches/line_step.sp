@@ -27,7 +27,7 @@ iload vout 0 {iload}
 set num_threads=1
 option numdgt=8
 save v(vout)
-tran 2n 35u 0 5n
+tran 2n 35u 0 10n
 
 * settled levels before each edge and at the end of each window
 meas tran before_up_v avg v(vout) from=4u to=5u

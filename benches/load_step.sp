@@ -25,7 +25,7 @@ iload vout 0 pwl(0 1m 10u 1m 10.1u {iload} 20u {iload} 20.1u 1m)
 set num_threads=1
 option numdgt=8
 save v(vout)
-tran 1n 30u 0 2n
+tran 1n 30u 0 5n
 
 * settled levels before each edge
 meas tran vout_1ma_v avg v(vout) from=9u to=10u

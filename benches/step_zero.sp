@@ -25,7 +25,7 @@ iload vout 0 pwl(0 0 3u 0 3.1u {iload} 13u {iload} 13.1u 0)
 set num_threads=1
 option numdgt=8
 save v(vout)
-tran 1n 23u 0 2n
+tran 1n 23u 0 10n
 
 * settled levels before each edge
 meas tran vout_zero_v avg v(vout) from=2u to=3u

@@ -2,17 +2,17 @@
 
 .subckt ponar_abl vin vss sense tail i9 en ibias
 * sense diode, 100 uA at 10 mA
-xm6 sense sense vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=20 ad=7.25 as=7.975 pd=55.8 ps=61.38
+xm6 sense sense vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
 * turn-round M7 = M6/10 into the PMOS diode M8, 10 uA at 10 mA
 * keeps the M8 node fast enough for the load step
-xm7 n7 sense vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xm7 n7 sense vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * M7 cascode, same unit as M7
 * It holds M7's drain 0.10 to 0.15 V below sense at 10 mA. With its drain on the M8 node, 0.47 V
 * above sense on ff_hot, barrier lowering put 7.6 % into D. On ss_cold the M8 node is below sense
 * and M7c sits in triode.
-xm7c pdiode nb n7 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xm7c pdiode nb n7 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * cascode bias: ibias/10 into replicas of M7c and M6
 * Taken from the ibias diode, so it has no zero-current state and turns off with en low. The
@@ -39,5 +39,5 @@ xm8a tail pdiode vin vin sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=18 ad=3.263 as=3.
 xmen3 pdiode en vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nulling bias M9 = M6/20
-xm9 i9 sense vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm9 i9 sense vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ponar_abl

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "ponar_abl.gds"
 
 # NMOS unit and counts, as in ip/ponar_abl.spice
-NMOS_W = 2.5
+NMOS_W = 5.0
 NMOS_L = 0.5
 M6_UNITS = 20
 M7_UNITS = 2
@@ -55,12 +55,12 @@ SIDE_GAP = 1.2
 
 # vertical plan
 NMOS_BASE = 0.0
-PMOS_BASE = 5.4
+PMOS_BASE = NMOS_BASE + NMOS_W + 2.9
 TRACK = 0.30
 PDIODE_TRACK = 1.90
 N7_TRACK = 1.10
 I9_VIA = 0.45
-TAIL_TRACK = 3.35
+TAIL_TRACK = (PMOS_W - TRACK) / 2
 NB_VIA = 1.0
 
 # tap rings
@@ -287,7 +287,7 @@ class Block(Drawing):
 def draw():
     block = Block()
     p_ring_bottom = NMOS_BASE - BAR_BAND[1] - RING_CLEAR
-    n_ring_top = PMOS_BASE + PMOS_W + BAR_BAND[1] + RING_CLEAR
+    n_ring_top = PMOS_BASE + max(PMOS_W, MEN3[0], MR0[0]) + BAR_BAND[1] + RING_CLEAR
     vss_end = p_ring_bottom - RING_W / 2
     vin_end = n_ring_top + RING_W / 2
 

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import sys
 from collections import Counter, namedtuple
 from pathlib import Path
@@ -6,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-LAYOUT = Path(__file__).resolve().parents[1] / "layout"
+ROOT = Path(__file__).resolve().parents[1]
+LAYOUT = ROOT / "layout"
 sys.path.insert(0, str(LAYOUT))
 spec = importlib.util.spec_from_file_location("ponar_abl", LAYOUT / "ponar_abl.py")
 abl = importlib.util.module_from_spec(spec)
@@ -20,10 +22,18 @@ MATCHED = {
     "m6": ["m7", "m7c", "m9"],
     "m8a": ["m8"],
 }
-UNITS = {
-    "m6": (abl.NMOS_W, abl.NMOS_L),
-    "m8a": (abl.PMOS_W, abl.PMOS_L),
-}
+# mirror pairs whose unit counts must give the schematic's width ratio
+RATIOS = [("m6", "m7"), ("m6", "m9"), ("m7c", "m7"), ("m8a", "m8")]
+
+
+def schematic():
+    """Width, length and finger count of each instance in ip/ponar_abl.spice, keyed by drawn device name."""
+    sizes = {}
+    for line in (ROOT / "ip" / "ponar_abl.spice").read_text().splitlines():
+        if line.startswith("xm"):
+            values = dict(re.findall(r"(\w+)=([\d.]+)", line))
+            sizes[line.split()[0][1:]] = (float(values["w"]), float(values["l"]), int(values["nf"]))
+    return sizes
 
 
 @pytest.fixture(scope="module")
@@ -62,19 +72,30 @@ def centroid(gates, device):
 
 
 def test_unit_sizes(gates):
-    for reference, (width, length) in UNITS.items():
+    sizes = schematic()
+    for reference in MATCHED:
         for gate in row_of(gates, reference):
+            width, length, fingers = sizes[reference if gate.device == "dummy" else gate.device]
+            unit = f"{width / fingers:g}/{length:g}"
             where = f"{gate.device} at x={gate.x:.3f}"
-            assert gate.width == pytest.approx(width, abs=GRID), f"{where} is {gate.width:.3f} um wide"
-            assert gate.length == pytest.approx(length, abs=GRID), f"{where} is {gate.length:.3f} um long"
+            assert gate.width == pytest.approx(width / fingers, abs=GRID), f"{where} is {gate.width:.3f} wide, unit {unit}"
+            assert gate.length == pytest.approx(length, abs=GRID), f"{where} is {gate.length:.3f} long, unit {unit}"
 
 
-def test_unit_counts_give_ratios(gates):
+def test_unit_counts_follow_the_schematic(gates):
     count = Counter(gate.device for gate in gates)
-    assert count["m6"] == 10 * count["m7"], f"m6:m7 drawn as {count['m6']}:{count['m7']}"
-    assert count["m8a"] == 10 * count["m8"], f"m8a:m8 drawn as {count['m8a']}:{count['m8']}"
-    assert count["m6"] == 20 * count["m9"], f"m6:m9 drawn as {count['m6']}:{count['m9']}"
-    assert count["m7c"] == count["m7"], f"m7c:m7 drawn as {count['m7c']}:{count['m7']}"
+    for device, (_, _, nf) in schematic().items():
+        assert count[device] == nf, f"{device} drawn as {count[device]} units, schematic has {nf}"
+
+
+@pytest.mark.parametrize("pair", RATIOS, ids="{0[0]}:{0[1]}".format)
+def test_unit_counts_give_ratios(gates, pair):
+    sizes = schematic()
+    count = Counter(gate.device for gate in gates)
+    big, small = pair
+    ratio = sizes[big][0] / sizes[small][0]
+    assert count[big] == pytest.approx(ratio * count[small]), \
+        f"{big}:{small} drawn as {count[big]}:{count[small]}, schematic ratio {ratio:g}"
 
 
 @pytest.mark.parametrize("reference", MATCHED)
