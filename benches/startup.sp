@@ -30,15 +30,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(vout) @m.xdut.xcore.xabl.xm8a.msky130_fd_pr__pfet_01v8[id]
+save v(vout) i(v.xdut.vadaptive)
 tran 10n 40u 0 20n
 
 * output for the settling script
 let vout = v(vout)
 wrdata startup_vout.txt vout
 
-* adaptive tail current against I_load/100, source to drain reads positive
-let tail_current = @m.xdut.xcore.xabl.xm8a.msky130_fd_pr__pfet_01v8[id]
+* adaptive tail current against I_load/100
+* vadaptive is the 0 V source that scripts/startup_bench.py puts in the wire from the mirror's
+* tail pin to the amplifier's, so the drawn mirror's current is read without a device name.
+let tail_current = i(v.xdut.vadaptive)
 let expected_current = v(vout) / load_resistance / 100
 meas tran tail_average avg tail_current from=35u to=40u
 meas tran expected_average avg expected_current from=35u to=40u

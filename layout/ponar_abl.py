@@ -53,24 +53,30 @@ GAP = 0.40
 ENDCAP = 0.13
 SIDE_GAP = 1.2
 
-# vertical plan
-NMOS_BASE = 0.0
-PMOS_BASE = NMOS_BASE + NMOS_W + 2.9
-TRACK = 0.30
-PDIODE_TRACK = 1.90
-N7_TRACK = 1.10
-I9_VIA = 0.45
-TAIL_TRACK = (PMOS_W - TRACK) / 2
-NB_VIA = 1.0
-
 # tap rings
 RING_W = 0.30
 RING_CLEAR = 0.53
 RING_SIDE = 1.2
-P_RING_TOP = 3.45
-N_RING_BOTTOM = 4.58
+WELL_GAP = 1.13
 WELL_MARGIN = 0.18
 IMPLANT_MARGIN = 0.125
+
+# vertical plan, from the tallest device of each row
+NMOS_BASE = 0.0
+NMOS_TOP = NMOS_BASE + max(NMOS_W, MR12[0])
+P_RING_TOP = NMOS_TOP + BAR_BAND[1] + RING_CLEAR
+N_RING_BOTTOM = P_RING_TOP + WELL_GAP
+PMOS_BASE = N_RING_BOTTOM + BAR_BAND[1] + RING_CLEAR
+PMOS_TOP = PMOS_BASE + max(PMOS_W, MEN3[0], MR0[0])
+
+# met2 tracks and vias inside the rows
+TRACK = 0.30
+EDGE_VIA = 0.45
+I9_VIA = EDGE_VIA
+N7_TRACK = (NMOS_W - TRACK) / 2
+PDIODE_TRACK = NMOS_W - EDGE_VIA - TRACK / 2
+TAIL_TRACK = (PMOS_W - TRACK) / 2
+NB_VIA = MR0[0] / 2
 
 VIA2_SIZE = 0.20
 
@@ -287,7 +293,7 @@ class Block(Drawing):
 def draw():
     block = Block()
     p_ring_bottom = NMOS_BASE - BAR_BAND[1] - RING_CLEAR
-    n_ring_top = PMOS_BASE + max(PMOS_W, MEN3[0], MR0[0]) + BAR_BAND[1] + RING_CLEAR
+    n_ring_top = PMOS_TOP + BAR_BAND[1] + RING_CLEAR
     vss_end = p_ring_bottom - RING_W / 2
     vin_end = n_ring_top + RING_W / 2
 

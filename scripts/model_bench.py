@@ -74,8 +74,8 @@ class SignError(ModelError):
 
 # netlists
 
-def probed_core(text):
-    """ponar_core as ponar_core_probed, with the nets of BREAKS split and brought out."""
+def probed_core(text, breaks=BREAKS, ports=EXTRA_PORTS):
+    """ponar_core as ponar_core_probed, with the nets of breaks split and brought out as ports."""
     lines = text.splitlines()
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt ponar_core ")]
     if len(heads) != 1:
@@ -85,11 +85,11 @@ def probed_core(text):
     for index, line in enumerate(lines):
         words = line.split()
         if index == heads[0]:
-            out.append(" ".join([".subckt", "ponar_core_probed"] + words[2:] + list(EXTRA_PORTS)))
+            out.append(" ".join([".subckt", "ponar_core_probed"] + words[2:] + list(ports)))
             continue
         if words and words[0].lower().startswith("x"):
             name = words[0].lower()
-            for instance, net, new in BREAKS:
+            for instance, net, new in breaks:
                 if name == instance:
                     where = [position for position in range(1, len(words) - 1) if words[position] == net]
                     if len(where) != 1:
@@ -98,7 +98,7 @@ def probed_core(text):
                     found.add((instance, net))
             line = " ".join(words)
         out.append(line.replace(".ends ponar_core", ".ends ponar_core_probed"))
-    missing = {(instance, net) for instance, net, _ in BREAKS} - found
+    missing = {(instance, net) for instance, net, _ in breaks} - found
     if missing:
         raise ModelError(f"ponar_core has no instance for {sorted(missing)}")
     return "\n".join(out) + "\n"

@@ -8,6 +8,7 @@ import pytest
 
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 SCRIPT = SCRIPTS / "startup.py"
+ROOT = SCRIPTS.parent
 sys.path.insert(0, str(SCRIPTS))
 spec = importlib.util.spec_from_file_location("startup", SCRIPT)
 startup = importlib.util.module_from_spec(spec)
@@ -99,3 +100,31 @@ def test_exit_code(tmp_path):
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert "settle_us" not in result.stdout
+
+
+# command bench
+
+def test_probed_top_puts_the_probe_in_the_tail_wire():
+    import startup_bench
+    text = startup_bench.probed_top((ROOT / "ip" / "ponar.spice").read_text())
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")}
+    assert lines["xcore"][-3:] == ["tail", "tail_abl", "ponar_core_probed"]
+    assert lines["vadaptive"] == ["vadaptive", "tail_abl", "tail", "0"]
+    assert ".include" not in lines
+
+
+def test_probed_core_splits_the_mirror_tail_alone():
+    import startup_bench
+    from model_bench import probed_core
+    text = probed_core((ROOT / "ip" / "ponar_core.spice").read_text(), startup_bench.BREAKS, startup_bench.PORTS)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")}
+    assert "tail_abl" in lines["xabl"] and "tail" not in lines["xabl"][1:-1]
+    assert "tail" in lines["xota"]
+    assert lines[".subckt"][-2:] == ["tail", "tail_abl"]
+
+
+def test_deck_takes_the_row_load(tmp_path):
+    import startup_bench
+    text = startup_bench.deck("h.spice", "n.spice", "c.spice", "t.spice", "10m")
+    assert ".include h.spice\n.include n.spice\n.include c.spice\n.include t.spice" in text
+    assert ".param iload=10m" in text and "../ip/ponar.spice" not in text

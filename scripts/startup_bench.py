@@ -1,0 +1,82 @@
+"""PONAR start-up bench on the netlists of one corner, with a probe in the adaptive tail's wire."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import startup  # noqa: E402
+from model_bench import ModelError, probed_core  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "startup.sp"
+CORE = ROOT / "ip" / "ponar_core.spice"
+TOP = ROOT / "ip" / "ponar.spice"
+INCLUDE = ".include ../ip/ponar.spice"
+
+# the mirror's tail pin on a net of its own, joined to the amplifier's through vadaptive
+BREAKS = (("xabl", "tail", "tail_abl"),)
+PORTS = ("tail", "tail_abl")
+
+
+def probed_top(text):
+    """ponar with its core probed and the 0 V source vadaptive from tail_abl to tail."""
+    lines = text.splitlines()
+    cores = [index for index, line in enumerate(lines) if re.match(r"^xcore\s.*\sponar_core\s*$", line)]
+    if len(cores) != 1:
+        raise ModelError("ip/ponar.spice: expected one xcore line of ponar_core")
+    words = lines[cores[0]].split()
+    lines[cores[0]] = " ".join(words[:-1] + list(PORTS) + ["ponar_core_probed"])
+    lines.insert(cores[0] + 1, "vadaptive tail_abl tail 0")
+    body = [line for line in lines if not line.lower().startswith(".include")]
+    return "\n".join(body) + "\n"
+
+
+def deck(header, netlist, core, top, load):
+    text = DECK.read_text()
+    if text.count(INCLUDE) != 1 or len(re.findall(r"^\.param iload=", text, re.MULTILINE)) != 1:
+        raise ModelError("benches/startup.sp no longer has its include and iload lines")
+    text = text.replace(INCLUDE, f".include {header}\n.include {netlist}\n.include {core}\n.include {top}")
+    return re.sub(r"^\.param iload=.*$", f".param iload={load}", text, flags=re.MULTILINE)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    load = os.environ.get("SIGNOFF_ILOAD")
+    if not load:
+        raise ModelError("SIGNOFF_ILOAD is not set: the start-up rows give the load")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ModelError(f"{path} is missing")
+
+    core = folder / "ponar_core_probed.spice"
+    core.write_text(probed_core(CORE.read_text(), BREAKS, PORTS))
+    top = folder / "ponar_probed.spice"
+    top.write_text(probed_top(TOP.read_text()))
+    path = folder / "startup.sp"
+    path.write_text(deck(header, netlist, core, top, load))
+
+    log = folder / "startup.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        tail = " | ".join(text.strip().splitlines()[-5:])
+        raise ModelError(f"ngspice failed (exit {result.returncode}): {tail}")
+    ratio = re.findall(r"^iab_ratio\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(ratio) != 1:
+        raise ModelError(f"{log.name} holds {len(ratio)} iab_ratio lines")
+    print(f"iab_ratio = {ratio[0]}")
+    startup.main(folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, startup.WaveError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
