@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "ponar_abl.gds"
 
 # NMOS unit and counts, as in ip/ponar_abl.spice
-NMOS_W = 5.0
+NMOS_W = 2.5
 NMOS_L = 0.5
 M6_UNITS = 20
 M7_UNITS = 2
