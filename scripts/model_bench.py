@@ -37,7 +37,7 @@ OPEN_LOAD_OHM = 1e12
 # frequency scale of the loop polynomial
 OMEGA = 2 * math.pi * 1e7
 
-# frequencies read from the extraction sweep (ac dec 5 1 1g)
+# frequencies read from the extraction sweep, one point a decade from 1 Hz to 100 MHz
 F_LOW = 1.0
 F_MID = 1e6
 F_HIGH = 1e7
@@ -170,7 +170,7 @@ def extraction_deck(header, netlist, core, points):
                 lines.append(f"alter {element} = {1 if shorts.get(element) else 1e-18:g}")
             for source in SOURCES:
                 lines.append(f"alter {source} acmag = {drives.get(source, 0):g}")
-            lines.append("ac dec 5 1 1g")
+            lines.append("ac dec 1 1 100meg")
             for name in names:
                 lines.append(f"let {name} = {VECTORS[name]}")
             lines.append(f"wrdata {test}.txt {' '.join(names)}")
