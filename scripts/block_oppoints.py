@@ -24,9 +24,9 @@ class OppointError(Exception):
     pass
 
 
-def simulate(corner, load):
-    out = RUNS / f"{corner}_{load}"
-    command = ["signoff", "sim", str(CONFIG), BENCH, "--corner", corner, "--at", f"iload={load}",
+def simulate(corner, load, config=CONFIG, runs=RUNS):
+    out = runs / f"{corner}_{load}"
+    command = ["signoff", "sim", str(config), BENCH, "--corner", corner, "--at", f"iload={load}",
                "--schematic", "-j", "1", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
@@ -69,23 +69,33 @@ def rewrite(path, lines_by_corner):
     (ROOT / path).write_text(text)
 
 
-def main():
-    (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
-    text = (ROOT / PROJECT).read_text()
-    header = f"# written by scripts/block_oppoints.py: {PROJECT} with the operating-point bench\n"
-    (ROOT / CONFIG).write_text(f'{header}{text.rstrip()}\n\n[[bench]]\nname = "{BENCH}"\ndeck = "{DECK}"\n')
+def with_bench(text, source):
+    """A configuration's text with the operating-point bench added."""
+    header = f"# written by scripts/block_oppoints.py: {source} with the operating-point bench\n"
+    return f'{header}{text.rstrip()}\n\n[[bench]]\nname = "{BENCH}"\ndeck = "{DECK}"\n'
 
-    jobs = [(corner, load) for corner in CORNERS for load in LOADS]
+
+def operating_points(config, corners, runs):
+    """{block configuration: {corner: params}} from the regulator's netlists at each corner of config."""
+    (ROOT / runs).mkdir(parents=True, exist_ok=True)
+    jobs = [(corner, load) for corner in corners for load in LOADS]
     with ThreadPoolExecutor(WORKERS) as pool:
-        figures = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs)))
-
+        figures = dict(zip(jobs, pool.map(lambda job: simulate(*job, config, runs), jobs)))
     by_config = {}
-    for corner in CORNERS:
+    for corner in corners:
         point = {load: figures[(corner, load)] for load in LOADS}
         for path, values in block_params(point).items():
-            by_config.setdefault(path, {})[corner] = params_line(values)
-            print(f"{path} {corner}: {params_line(values)}")
-    for path, lines in by_config.items():
+            by_config.setdefault(path, {})[corner] = values
+    return by_config
+
+
+def main():
+    (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
+    (ROOT / CONFIG).write_text(with_bench((ROOT / PROJECT).read_text(), PROJECT))
+    for path, corners in operating_points(CONFIG, CORNERS, RUNS).items():
+        lines = {corner: params_line(values) for corner, values in corners.items()}
+        for corner, line in lines.items():
+            print(f"{path} {corner}: {line}")
         rewrite(path, lines)
 
 

@@ -30,9 +30,8 @@ LIMITS = Path("signoff/ponar.limits.toml")
 CONFIG = Path("build/datasheet/ponar_datasheet.toml")
 RUNS = Path("build/datasheet/runs")
 TABLES = Path("doc/datasheet_runs.md")
-PASS_REPORT = Path("build/signoff/ponar_pass/report.json")
-PASS_AREA = "ponar_pass.area_um2"
-AREA_BLOCKS = ["ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider", "ponar_slew"]
+DRAWN_BLOCKS = ["ponar_pass", "ponar_ota", "ponar_abl"]
+AREA_BLOCKS = ["ponar_nuller", "ponar_divider", "ponar_slew"]
 PLOTS = {
     "loop": Path("doc/datasheet_loop_gain.png"),
     "load_step": Path("doc/datasheet_load_step.png"),
@@ -66,7 +65,8 @@ LINE_UP, LINE_DOWN, LINE_END = 5e-6, 20e-6, 35e-6
 STARTUP_RAMP = 10e-6
 
 SETTLE_BAND = 0.01
-PATH_NOTE = "slew-enhancement path in place, extracted ponar_pass, other blocks from schematics, 100 pF load"
+NETLIST_NOTE = "extracted ponar_pass, ponar_ota and ponar_abl, other blocks from schematics"
+PATH_NOTE = f"slew-enhancement path in place, {NETLIST_NOTE}, 100 pF load"
 NOISE_BANDS = [(10.0, 100e3), (10.0, 100e6)]
 
 
@@ -223,25 +223,29 @@ def device_areas(text, source="netlist"):
     return areas
 
 
-def pass_array_area(report_path=PASS_REPORT):
-    """(area in um2, report time) of the drawn array from the last sign-off of signoff/ponar_pass.toml."""
-    path = ROOT / report_path
+def report_path(block):
+    return Path("build/signoff") / block / "report.json"
+
+
+def drawn_area(block, path=None):
+    """(area in um2, report time) of a drawn block from the last sign-off of its own configuration."""
+    path = ROOT / (path or report_path(block))
+    figure = f"{block}.area_um2"
+    again = f"run `signoff run signoff/{block}.toml` and then this script again"
     if not path.is_file():
-        raise DatasheetError(f"{report_path} is missing: run `signoff run signoff/ponar_pass.toml` "
-                             "(about 20 s) and then this script again")
+        raise DatasheetError(f"{path} is missing: {again}")
     try:
         report = json.loads(path.read_text())
-        area = float(report["figures"][PASS_AREA])
+        area = float(report["figures"][figure])
     except (ValueError, KeyError, TypeError) as error:
-        raise DatasheetError(f"{report_path}: no readable {PASS_AREA} ({error})") from None
+        raise DatasheetError(f"{path}: no readable {figure} ({error})") from None
 
     # the GDS carries KLayout's write time, so only the schematic's hash can tell a stale report
-    schematic = "ip/ponar_pass.spice"
+    schematic = f"ip/{block}.spice"
     recorded = report.get("inputs", {}).get(schematic)
     present = hashlib.sha256((ROOT / schematic).read_bytes()).hexdigest()
     if recorded != present:
-        raise DatasheetError(f"{report_path} was made on another {schematic}: run "
-                             "`signoff run signoff/ponar_pass.toml` (about 20 s) again")
+        raise DatasheetError(f"{path} was made on another {schematic}: {again}")
     stamp = clock.strftime("%Y-%m-%d %H:%M", clock.localtime(path.stat().st_mtime))
     return area, stamp
 
@@ -254,6 +258,7 @@ class Run:
     bench: str
     corner: str
     at: dict
+    schematic: bool = False
     stdout: str = ""
     seconds: float = 0.0
     figures: dict = field(default_factory=dict)
@@ -270,6 +275,8 @@ class Run:
         words = ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner]
         for key, value in self.at.items():
             words += ["--at", f"{key}={value}"]
+        if self.schematic:
+            words.append("--schematic")
         return words + ["-j", "1", "--out", str(self.out)]
 
     def command_text(self):
@@ -307,6 +314,15 @@ class Run:
         if not match:
             raise DatasheetError(f"{self.name}: signoff sim did not say which blocks were schematic")
         return sorted(name.strip() for name in match.group(1).split(","))
+
+    def all_schematic(self, cells):
+        """True where signoff sim names every cell as schematic, the last few as 'and N more'."""
+        lines = [line for line in self.stdout.splitlines() if line.startswith("Not a sign-off.")]
+        match = re.search(r"Schematic of ([\w, ]+?)(?: and (\d+) more)?;", lines[-1]) if lines else None
+        if not match:
+            return False
+        named = {name.strip() for name in match.group(1).split(",")}
+        return named <= set(cells) and len(named) + int(match.group(2) or 0) == len(cells)
 
 
 def simulate(runs):
@@ -494,7 +510,7 @@ def loop_section(runs, netlists, typical):
     magnitude_axes.set_title(f"PONAR main-loop return ratio, {typical}", fontsize=10)
     for axes in (magnitude_axes, phase_axes):
         axes.grid(True, which="major", linewidth=0.4)
-    caption(plot, [command_pattern(runs), "extracted ponar_pass, other blocks from schematics"])
+    caption(plot, [command_pattern(runs), NETLIST_NOTE])
     plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2, hspace=0.1)
     save(plot, "loop")
 
@@ -539,7 +555,7 @@ def load_step_section(runs, netlists):
 
     edge_plot(curves, [(JUDGED_STEP, "1 to 10 mA in 100 ns"), (JUDGED_RELEASE, "10 to 1 mA in 100 ns")], 1.5e-6,
               lambda run: f"{run.corner}, {run.at['vdd']} V",
-              "extracted ponar_pass, other blocks from schematics, 100 pF load", "load_step")
+              f"{NETLIST_NOTE}, 100 pF load", "load_step")
 
     return [
         "## Load step",
@@ -583,7 +599,7 @@ def startup_section(runs, netlists, typical, vdd):
     axes.set_title(f"PONAR start-up from a 10 us input ramp, {typical}", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
-    caption(plot, [command_pattern(runs), "extracted ponar_pass, other blocks from schematics, resistive load"])
+    caption(plot, [command_pattern(runs), f"{NETLIST_NOTE}, resistive load"])
     plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2)
     save(plot, "startup")
 
@@ -645,7 +661,7 @@ def noise_section(runs, netlists, typical):
     axes.set_title(f"PONAR output noise density, {typical}, estimate from .noise", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, title="load", title_fontsize=8)
-    caption(plot, [command_pattern(runs), "extracted ponar_pass, other blocks from schematics"])
+    caption(plot, [command_pattern(runs), "every block from its schematic"])
     plot.subplots_adjust(left=0.12, right=0.97, top=0.93, bottom=0.2)
     save(plot, "noise")
 
@@ -658,7 +674,9 @@ def noise_section(runs, netlists, typical):
         f"Noise density of vout from `.noise` at {typical}, 20 points a decade from 10 Hz to "
         "100 MHz, integrated here with a power law between points. The load is an ideal, noiseless current sink, "
         "and the bench's 0.5 ohm supply, 200 ohm reference and 10 Mohm bias resistors make noise as the real "
-        "sources would. Every figure in this section is an estimate from .noise.",
+        "sources would. Every figure in this section is an estimate from .noise. These runs take every block "
+        "from its schematic, because the shares below are read by device name and the drawn blocks' extracted "
+        "netlists do not keep the names. Extraction adds capacitance only.",
         "",
         "| load | density at 1 kHz (nV/sqrt(Hz), estimate from .noise) | 10 Hz to 100 kHz (uV rms, estimate from "
         ".noise) | 10 Hz to 100 MHz (uV rms, estimate from .noise) |",
@@ -812,7 +830,7 @@ def area_text(value, digits=0):
 
 
 def area_section():
-    pass_area, stamp = pass_array_area()
+    drawn = {block: drawn_area(block) for block in DRAWN_BLOCKS}
     rows, totals = [], {"mosfet": 0.0, "resistor": 0.0, "mim": 0.0}
     for block in AREA_BLOCKS:
         path = Path("ip") / f"{block}.spice"
@@ -821,15 +839,16 @@ def area_section():
             totals[kind] += areas[kind]
         rows.append(f"| {block} | schematic, device area | {area_text(areas['mosfet'])} | "
                     f"{area_text(areas['resistor'])} | {area_text(areas['mim'])} | {area_text(sum(areas.values()))} |")
-    rows.append(f"| five schematic blocks | schematic, device area | {area_text(totals['mosfet'])} | "
+    rows.append(f"| three schematic blocks | schematic, device area | {area_text(totals['mosfet'])} | "
                 f"{area_text(totals['resistor'])} | {area_text(totals['mim'])} | {area_text(sum(totals.values()))} |")
-    rows.append(f"| ponar_pass | drawn layout, signoff's area figure | not split | not split | none | "
-                f"{pass_area:.1f} |")
+    for block, (area, _) in drawn.items():
+        rows.append(f"| {block} | drawn layout, signoff's area figure | not split | none | none | {area:.1f} |")
+    reports = [f"{block}.area_um2 from {report_path(block)} ({stamp})" for block, (_, stamp) in drawn.items()]
 
     return [
         "## Area",
         "",
-        "The five schematic blocks are an estimate of active area only, summed from their netlists in ip/: "
+        "The three schematic blocks are an estimate of active area only, summed from their netlists in ip/: "
         "w times l times m for each MOSFET (w is the total width over its fingers), and w times l times m for "
         "each poly resistor body and MIM capacitor. Wiring, spacing, wells, guard rings and dummies are not in "
         "it. The MIM capacitors sit between metal 3 and metal 4, so they can be placed over the devices. "
@@ -839,8 +858,8 @@ def area_section():
         "|---|---|---|---|---|---|",
         *rows,
         "",
-        f"The drawn array's figure is {PASS_AREA} from {PASS_REPORT}, written by `signoff run "
-        f"signoff/ponar_pass.toml` at {stamp} on the present ip/ponar_pass.spice.",
+        "A drawn block's figure is signoff's area of its layout, written by `signoff run signoff/BLOCK.toml` "
+        f"on the present schematic in ip/: {'; '.join(reports)}.",
         "",
     ]
 
@@ -856,18 +875,24 @@ def main():
     typical = corner_text("tt", corners["tt"])
 
     # a missing area report fails before the simulations
-    pass_array_area()
+    for block in DRAWN_BLOCKS:
+        drawn_area(block)
 
     loop = [Run(PROJECT, "loop", "tt", {"iload": load}) for load in LOOP_LOADS]
     step = [Run(CONFIG, "load_step_wave", corner, {"vdd": step_vdd}) for corner in STEP_CORNERS]
     startup = [Run(PROJECT, "startup", "tt", {"iload": load}) for load in STARTUP_LOADS]
-    noise = [Run(CONFIG, "noise", "tt", {"iload": load}) for load in NOISE_LOADS]
+    # the mirror's share is read by device name, which only the schematic keeps
+    noise = [Run(CONFIG, "noise", "tt", {"iload": load}, schematic=True) for load in NOISE_LOADS]
     zero = [Run(CONFIG, "load_step_zero", corner, {"istep": load}) for corner in corners for load in ZERO_STEPS]
     line = [Run(CONFIG, "line_step_wave", corner, {"iload": load}) for corner in corners for load in LINE_LOADS]
 
     # longest first, so three workers finish together
     simulate(zero + line + step + startup + loop + noise)
-    netlists = netlist_text(loop + step + startup + noise + zero + line)
+    netlists = netlist_text(loop + step + startup + zero + line)
+    cells = tomllib.loads((ROOT / PROJECT).read_text())["library"]["cells"]
+    for run in noise:
+        if not run.all_schematic(cells):
+            raise DatasheetError(f"{run.name}: not every block ran from its schematic")
 
     lines = [
         "Generated by `make datasheet`, which runs `python3 scripts/datasheet.py`. Do not edit by hand.",

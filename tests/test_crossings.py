@@ -63,3 +63,26 @@ def test_config_keeps_reason_without_corners():
     spread = [row for row in config["spec"] if row["name"] == "spread"][0]
     assert line["reason"] == "own input steps"
     assert "reason" not in spread
+
+
+def test_block_config_takes_each_crossing_with_its_params():
+    block = {
+        "kind": "analog",
+        "kit": "sky130",
+        "corner": [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "params": {"vtail_low": 1.0}},
+                   {"name": "ss_cold", "process": "ss", "vdd": 1.6, "temp": -40, "params": {"vtail_low": 1.2}}],
+        "spec": [{"name": "d", "figure": "abl_ratio.abl_ratio", "samples": 30, "corners": ["tt", "ss_cold"]}],
+        "fault": [{"patch": "tests/faults/x.patch"}],
+    }
+    params = {corner["name"]: {"vtail_low": 0.9} for corner in crossings.CROSSINGS}
+    config = crossings.block_config(block, params)
+    names = [corner["name"] for corner in config["corner"]]
+    assert names == ["tt"] + [corner["name"] for corner in crossings.CROSSINGS]
+    assert all(corner["params"] == {"vtail_low": 0.9} for corner in config["corner"][1:])
+    assert config["spec"][0]["corners"] == names[1:]
+    assert "fault" not in config and block["spec"][0]["corners"] == ["tt", "ss_cold"]
+
+
+def test_block_config_needs_a_typical_corner():
+    with pytest.raises(crossings.CrossingError):
+        crossings.block_config({"corner": [], "spec": []}, {})

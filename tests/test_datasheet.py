@@ -143,6 +143,17 @@ def test_missing_length_fails():
         datasheet.device_areas(NETLIST.replace(" l=0.5", ""))
 
 
-def test_missing_report_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="signoff run signoff/ponar_pass.toml"):
-        datasheet.pass_array_area(tmp_path / "report.json")
+@pytest.mark.parametrize("block", datasheet.DRAWN_BLOCKS)
+def test_missing_report_fails(tmp_path, block):
+    with pytest.raises(datasheet.DatasheetError, match=f"signoff run signoff/{block}.toml"):
+        datasheet.drawn_area(block, tmp_path / "report.json")
+
+
+def test_all_schematic_reads_the_shortened_list():
+    run = datasheet.Run(datasheet.PROJECT, "noise", "tt", {"iload": "1m"}, schematic=True)
+    cells = ["ponar_pass", "ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider", "ponar_slew"]
+    run.stdout = ("Not a sign-off. Schematic of ponar_pass, ponar_ota, ponar_abl, ponar_nuller, ponar_divider "
+                  "and 1 more; runs in build/x")
+    assert run.all_schematic(cells)
+    run.stdout = "Not a sign-off. Schematic of ponar_nuller, ponar_divider, ponar_slew; runs in build/x"
+    assert not run.all_schematic(cells)
