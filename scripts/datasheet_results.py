@@ -21,7 +21,17 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CONFIGURATIONS = (
     ("ponar", ROOT / "signoff" / "ponar.limits.toml", ROOT / "signoff" / "ponar.toml"),
     ("ponar_pass", ROOT / "signoff" / "ponar_pass.limits.toml", ROOT / "signoff" / "ponar_pass.toml"),
+    ("ponar_ota", None, ROOT / "signoff" / "ponar_ota.toml"),
+    ("ponar_abl", None, ROOT / "signoff" / "ponar_abl.toml"),
 )
+
+# what each configuration's transistor rows simulate
+NETLISTS = {
+    "ponar": "extracted pass array, amplifier and mirror",
+    "ponar_pass": "extracted array",
+    "ponar_ota": "extracted amplifier alone",
+    "ponar_abl": "extracted mirror alone",
+}
 
 
 class ResultsError(Exception):
@@ -31,6 +41,8 @@ class ResultsError(Exception):
 def rows_of(*paths):
     rows = []
     for path in paths:
+        if path is None:
+            continue
         with open(path, "rb") as stream:
             rows += tomllib.load(stream).get("spec", [])
     return rows
@@ -112,7 +124,7 @@ def table(configurations):
                     every += numbers
                 else:
                     cells.append("")
-            netlist = "model, parameters from the extracted array" if row["figure"].startswith("model.") else "extracted array"
+            netlist = f"model, parameters from the {NETLISTS[name]}" if row["figure"].startswith("model.") else NETLISTS[name]
             lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {netlist} | {status(row, every, meets(row, every))} |")
     return lines
@@ -126,9 +138,11 @@ def run_note(configurations):
                      for name, _, _, verdict, _, written in configurations)
     return (f"From {runs}, read from build/signoff/NAME/spec/values.csv when this table was generated at {state}. "
             "Each cell is the value nearest "
-            "the limit at that corner over the row's loads and supplies (and, for the mismatch row, its 3σ bounds "
-            "over 30 samples). The transistor rows simulate the extracted pass array with the other blocks from "
-            "their schematics, which signoff's own table calls \"schematic\".")
+            "the limit at that corner over the row's loads and supplies (and, for the mismatch rows, their 3σ bounds "
+            "over 30 samples). The regulator's transistor rows simulate the extracted pass array, error amplifier and "
+            "adaptive-bias mirror with the other three blocks from their schematics, which signoff's own table calls "
+            "\"schematic\". The amplifier's and the mirror's own rows simulate that block alone, extracted, at the "
+            "regulator's operating point of each corner.")
 
 
 def main():

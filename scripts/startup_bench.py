@@ -2,13 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import startup  # noqa: E402
-from model_bench import ModelError, probed_core  # noqa: E402
+from model_bench import ModelError, probed_core, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "startup.sp"
@@ -57,19 +56,10 @@ def main():
     core.write_text(probed_core(CORE.read_text(), BREAKS, PORTS))
     top = folder / "ponar_probed.spice"
     top.write_text(probed_top(TOP.read_text()))
-    path = folder / "startup.sp"
-    path.write_text(deck(header, netlist, core, top, load))
-
-    log = folder / "startup.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        tail = " | ".join(text.strip().splitlines()[-5:])
-        raise ModelError(f"ngspice failed (exit {result.returncode}): {tail}")
+    text = run_ngspice(deck(header, netlist, core, top, load), folder, "startup")
     ratio = re.findall(r"^iab_ratio\s*=\s*(\S+)", text, re.MULTILINE)
     if len(ratio) != 1:
-        raise ModelError(f"{log.name} holds {len(ratio)} iab_ratio lines")
+        raise ModelError(f"startup.log holds {len(ratio)} iab_ratio lines")
     print(f"iab_ratio = {ratio[0]}")
     startup.main(folder)
 

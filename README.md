@@ -70,15 +70,25 @@ The project's own rows follow. enable_off judges the output with en low. The oth
 
 The missed rows and their attempts are in doc/design_notes.md (Slew-enhancement path). The path's detectors answer in 25 to 100 ns from their sub-microampere bias, which is too slow for a 100 ns edge on 100 pF, so the path shortens the zero-load dip by about a quarter (937 to 674 mV at ss_hot) and lowers the release peak only a little (1.480 to 1.448 V). Its phase-margin effect is 0.17° at most (doc/slew_margin.md), and it adds 0.7 to 0.8 µA of supply current.
 
-The drawn array (`ponar_pass`) is 1772.4 µm² by signoff's area figure, 48.7 × 36.4 µm, and passes the kit's KLayout DRC deck, Magic's full DRC and netgen LVS. The slew-enhancement path is not drawn. Its device area is an estimated 301 µm², gates and its one 25 µm² MIM capacitor summed from its netlist by scripts/datasheet.py without wiring or spacing (doc/datasheet_runs.md).
+Three blocks are drawn, each by a short klayout.db script in layout/, and every bench of the regulator simulates their extracted netlists (capacitance only). Each passes the kit's KLayout DRC deck, Magic's full DRC and netgen LVS in its own configuration. The areas are signoff's figures from `signoff run signoff/BLOCK.toml`.
 
-![ponar_pass layout](doc/ponar_pass_layout.png)
+| block | what is drawn | area |
+|---|---|---|
+| ponar_pass | Mp and M4 as one common-centroid array of the 6/0.18 µm unit, M5 beside it | 1772.4 µm² (48.7 × 36.4 µm) |
+| ponar_ota | the pair as ABBA rows with dummies on its own well, loads and mirrors as rows of the 55/1 µm unit that draw b = 0.5, the flip mirror as one interdigitated array, bias and enable beside them | 4113.0 µm² (37.7 × 109.0 µm) |
+| ponar_abl | M6, M7, M7c and M9 as one row of the 2.5/0.5 µm unit, M8 and M8' as one row of the 1.25/1 µm unit with M8 at the centre, enable and replica bias beside them | 505.9 µm² |
 
-The layout picture was made by `$PYTHON_EXE layout/ponar_pass.py --png doc/ponar_pass_layout.png`.
+The other three blocks are not drawn. The slew-enhancement path's device area is an estimated 301 µm², gates and its one 25 µm² MIM capacitor summed from its netlist by scripts/datasheet.py without wiring or spacing (doc/datasheet_runs.md).
+
+| ponar_pass | ponar_ota | ponar_abl |
+|---|---|---|
+| ![ponar_pass layout](doc/ponar_pass_layout.png) | ![ponar_ota layout](doc/ponar_ota_layout.png) | ![ponar_abl layout](doc/ponar_abl_layout.png) |
+
+Each picture was made by `$PYTHON_EXE layout/BLOCK.py --png doc/BLOCK_layout.png`. The arrangement that matching needs (coinciding centroids, symmetric neighbours, dummies at both ends) is checked by tests/test_layout_ota.py and tests/test_layout_abl.py on the GDS that each script writes.
 
 The datasheet, doc/datasheet.md, gives every row at every corner, the main curves, the area and the changes from the published design.
 
-Four planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row. tests/faults/abl_mirror_decade.patch draws M8' ten times too wide, which raises the adaptive-loop gain that the model bench extracts, and must fail the routh_hurwitz row. tests/faults/slew_pullup_wide.patch draws the slew path's gate pull-up at ten times its diode, so that it drives the pass gate past its zero-load point after a release, and must fail the step_ringing row. tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS.
+Six planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row. tests/faults/abl_mirror_decade.patch draws M8' ten times too wide, which raises the adaptive-loop gain that the model bench extracts, and must fail the routh_hurwitz row. tests/faults/slew_pullup_wide.patch draws the slew path's gate pull-up at ten times its diode, so that it drives the pass gate past its zero-load point after a release, and must fail the step_ringing row. tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS. tests/faults/ota_pair_grouped.patch draws each row of the amplifier's input pair as ten M1 units and then ten M1' units, and tests/faults/abl_m8_grouped.patch moves M8 to one end of its row. Both still pass DRC and LVS, and the layout tests must fail on them.
 
 signoff/pending lists what is not built or not met, with the reason, and CI prints it on every run.
 
@@ -89,26 +99,27 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | command | what it does |
 |---|---|
 | `make` | runs every bench once at the typical corner and prints its figures |
-| `make layout` | draws the pass array into build/gds/ponar_pass.gds |
+| `make layout` | draws the pass array, the error amplifier and the adaptive-bias mirror into build/gds/ |
 | `make model` | compiles the Verilog-A loop into build/model/ponar.osdi |
 | `make check` | the project's tests, the layout, then `signoff run` on every configuration in signoff/, then signoff/pending |
-| `make crossings` | every row at six corner crossings in a temporary configuration, written to doc/crossings.md, about 10 minutes on 8 cores |
+| `make crossings` | every row at six corner crossings in temporary configurations, the drawn blocks' own rows included, written to doc/crossings.md |
+| `python3 scripts/block_oppoints.py` | writes the regulator's operating point at each corner into the corner params of signoff/ponar_ota.toml and signoff/ponar_abl.toml, after a change that moves the gate, the tail or ref_half |
 | `make devices` | the device sheet at the five corners, written to doc/device_sheet.md |
 | `make sweep` | the compensation sweep of doc/compensation_sweep.md, a few minutes |
 | `make slew_margin` | the phase margin with and without the slew-enhancement path at every corner and load, written to doc/slew_margin.md, under a minute on 8 cores |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 10 minutes; run `make signoff` first, because the results table is read from its reports |
 
-One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/ponar_pass.toml` checks the drawn array against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 17 min 53 s on 8 cores at commit fd58d30, with 87.6 CPU-minutes of user time, and one model-bench run of a crossing beside it for its first minutes.
+One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 17 min 53 s on 8 cores at commit fd58d30, with 87.6 CPU-minutes of user time, and one model-bench run of a crossing beside it for its first minutes.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit for each block, `ponar_core` with the wire loads between blocks, and the top cell `ponar` |
-| `layout/` | the klayout.db script that draws the pass array |
+| `layout/` | the klayout.db scripts that draw the pass array, the error amplifier and the adaptive-bias mirror |
 | `model/` | the Verilog-A loop model, compiled by OpenVAF |
 | `benches/` | the ngspice benches named by the rows, the device-sheet deck, and the datasheet's decks in benches/datasheet/ |
-| `scripts/` | the model bench and its Routh-Hurwitz check, the loop-gain, start-up and enable post scripts with their common readers, and the device-sheet, sweep, crossing and datasheet scripts |
-| `signoff/` | the two sign-off configurations (the regulator and the drawn array), the locked limits and the pending list |
-| `doc/` | datasheet with its plots, design notes, plan review, device sheet, sweep and crossing tables, layout picture |
-| `tests/` | tests of the measurement scripts, and the planted faults in tests/faults/ |
+| `scripts/` | the model bench and its Routh-Hurwitz check, the start-up command bench, the loop-gain, start-up and enable post scripts with their common readers, the blocks' operating points, and the device-sheet, sweep, crossing and datasheet scripts |
+| `signoff/` | the four sign-off configurations (the regulator and its three drawn blocks), the locked limits and the pending list |
+| `doc/` | datasheet with its plots, design notes, plan review, device sheet, sweep and crossing tables, layout pictures |
+| `tests/` | tests of the measurement scripts and of the layouts' arrangement, and the planted faults in tests/faults/ |

@@ -2,7 +2,7 @@
 
 PONAR regulates a 1.2 V rail from a 1.6 to 1.95 V input for loads of 0 to 10 mA, over −40 to 125 °C, with no capacitor of its own on the output. It is meant for the clock and data recovery domain of an optical-link transceiver, whose 100 pF of on-chip MIM capacitance is the only load capacitance it needs. The loop is the adaptively biased LDO with simple Miller compensation and an adaptive nulling resistor (SMCANR) of "An Output-Capacitor-Free Adaptively Biased LDO Regulator with Robust Frequency Compensation in 0.13 µm CMOS for SoC Application" (Han, Burger and Huang, Section II), built with nfet_01v8 and pfet_01v8. It holds at least 45° of phase margin from no load to full load at every corner.
 
-Every figure below names the run that made it. "Extracted" means the drawn pass array extracted from its layout (capacitance only) with the other five blocks from their schematics, "model" means the Verilog-A loop of model/ponar.va with its parameters taken from that same netlist, and "estimate" marks a figure that rests on an assumption stated beside it.
+Every figure below names the run that made it. "Extracted" means the drawn pass array, error amplifier and adaptive-bias mirror extracted from their layouts (capacitance only) with the other three blocks from their schematics, "model" means the Verilog-A loop of model/ponar.va with its parameters taken from that same netlist, and "estimate" marks a figure that rests on an assumption stated beside it.
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ Every figure below names the run that made it. "Extracted" means the drawn pass 
  ref_half, fb ──► ponar_slew (dip and rise detectors) ──► gate pull-down, gate pull-up, vout shunt
 ```
 
-The OTA compares vout/4 with half of vref at 0.3 V and drives the gate of the PMOS pass device Mp, 200 units of 6/0.18 µm. The sense copy M4 (two units, so B = 100) carries I_pass/100 through the cascode M5, which holds M4's drain at the output voltage, into M6. M7, M8 and M8' return that current to the OTA's tail (D = 1), so the amplifier's bias, and with it the loop's bandwidth, follows the load on top of an 8 µA fixed tail. M9 feeds the replica TA and RA, which set the gate of the triode transistor TM, so the resistance in series with the 3 pF Miller capacitor CM falls roughly as 1/gmp and the compensating zero follows the output pole. A 20 pF feed-forward capacitor across the upper divider resistor makes the feedback factor close to 1 above a few hundred kilohertz.
+The OTA compares vout/4 with half of vref at 0.3 V and drives the gate of the PMOS pass device Mp, 200 units of 6/0.18 µm. The sense copy M4 (two units, so B = 100) carries I_pass/100 through the cascode M5, which holds M4's drain at the output voltage, into M6. M7, M8 and M8' return 0.9 of that current to the OTA's tail (D = 0.9), so the amplifier's bias, and with it the loop's bandwidth, follows the load on top of an 8 µA fixed tail. M9 feeds the replica TA and RA, which set the gate of the triode transistor TM, so the resistance in series with the 3 pF Miller capacitor CM falls roughly as 1/gmp and the compensating zero follows the output pole. A 20 pF feed-forward capacitor across the upper divider resistor makes the feedback factor close to 1 above a few hundred kilohertz.
 
 The slew-enhancement path ponar_slew compares ref_half with fb in two small pairs of its own. When a fast excursion of the output trips one of them, it pulls the pass gate down, or pulls it up and shunts the surplus from vout to vss, through bounded class-B mirrors that carry a few nanoamperes at rest. It draws under 1 µA and takes its bias from the ibias pin, so en low turns it off. Its detectors answer in 25 to 100 ns, which shortens the dip of a step out of zero load by about a quarter at ss_hot but does not reach the project's own rows for those steps (see below).
 
@@ -148,13 +148,17 @@ model/ponar.va carries the paper's small-signal loop (gm1, ro3, CAB, gmp, Ro, K,
 | block | basis | area |
 |---|---|---|
 | ponar_pass | drawn layout, signoff's area figure | 1772.4 µm² (48.7 × 36.4 µm) |
-| ponar_ota | estimate, sum of gate areas | 1118 µm² |
-| ponar_abl | estimate, sum of gate areas | 63 µm² |
+| ponar_ota | drawn layout, signoff's area figure | 4113.0 µm² (37.7 × 109.0 µm) |
+| ponar_abl | drawn layout, signoff's area figure | 505.9 µm² |
 | ponar_nuller | estimate, gates, poly resistors and MIM | 1745 µm² |
 | ponar_divider | estimate, poly resistors and MIM | 13914 µm² |
 | ponar_slew | estimate, gates and MIM | 301 µm² |
 
-The drawn figure is from `signoff run signoff/ponar_pass.toml`, and the estimates are device areas summed from the netlists in ip/ by scripts/datasheet.py, without wiring, spacing, wells or guard rings (doc/datasheet_runs.md). 12521 µm² of the estimate is MIM capacitance (CF alone is 10000 µm²), which sits between metal 3 and metal 4 and can be placed over the devices. The 100 pF on the rail belongs to the supplied domain and is not counted.
+The drawn figures are from `signoff run signoff/BLOCK.toml` for each drawn block, and the estimates are device areas summed from the netlists in ip/ by scripts/datasheet.py, without wiring, spacing, wells or guard rings (doc/datasheet_runs.md).
+
+| ponar_pass | ponar_ota | ponar_abl |
+|---|---|---|
+| ![ponar_pass layout](ponar_pass_layout.png) | ![ponar_ota layout](ponar_ota_layout.png) | ![ponar_abl layout](ponar_abl_layout.png) | 12521 µm² of the estimate is MIM capacitance (CF alone is 10000 µm²), which sits between metal 3 and metal 4 and can be placed over the devices. The 100 pF on the rail belongs to the supplied domain and is not counted.
 
 ## Changes from the published design
 
@@ -168,7 +172,7 @@ The published figures are those of Section III of the paper.
 | pass device | sized for 200 mV of dropout | 200 units of 6/0.18 µm (W/L 6667) in a common-centroid array with 148 dummies | stays saturated at 10 mA with 0.4 V across it on the slow corners; smaller devices fall into triode and lose gmp |
 | output mirror ratio b and CM | not stated | b = 0.5, CM 3 pF | chosen in one transistor sweep against undershoot, zero-load phase margin, efficiency and rejection |
 | fixed tail | 20 µA | 8 µA | the current efficiency row at 10 mA and the quiescent current |
-| turn-round of the adaptive loop | M6 to M7 with ratio D | M7 = M6/10 into M8, and M8' = 10·M8, so D = 1 | the turn-round carries a tenth of the sense current, which helps efficiency, and is still fast enough for the load step |
+| turn-round of the adaptive loop | M6 to M7 with ratio D | M7 = M6/10 into M8, and M8' = 9·M8 in 1.25/1 µm units, so D = 0.9 | the turn-round carries a tenth of the sense current, which helps efficiency, and is still fast enough for the load step. D = 0.9 keeps the efficiency at 10 mA above 97 % with 3σ of mismatch |
 | output cascodes | none | NMOS cascodes on both output mirrors, biased by a replica stack | zero-load accuracy: without them M3' sat at 1.27 V against 0.53 V on its diode |
 | flip mirror | not stated | 80/2 µm | zero-load accuracy at ff_hot; it puts a mirror pole near the crossover, which the model carries as a lag pole |
 | feed-forward capacitor CF | present, value not stated | 20 pF | supply rejection at 1 MHz and the start-up overshoot |

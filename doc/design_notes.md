@@ -2,7 +2,7 @@
 
 PONAR regulates 1.2 V from a 1.6 to 1.95 V input with a 200-unit PMOS pass device, a class-A current-mirror OTA that compares vout/4 with vref/2 at 0.3 V, and the adaptive-bias loop of "An Output-Capacitor-Free Adaptively Biased LDO Regulator with Robust Frequency Compensation in 0.13 µm CMOS for SoC Application" (Section II). The sense copy M4 returns I_pass/100 through M6, M7 and M8 to the OTA tail, so the amplifier's bandwidth grows with the load. The Miller capacitor CM reaches the output through RM in parallel with the triode PMOS TM, whose gate follows the replica TA, so the nulling resistor falls with load as 1/gmp does. These notes keep the reasoning behind the sizes, the sweep that chose the compensation, and every design failure met on the way, with its cause and fix.
 
-The pass array is drawn (layout/ponar_pass.py) and every bench of the sign-off runs on its extracted netlist, with the other five blocks, the slew-enhancement path among them, from their schematics. Figures before failure 9 below are from the schematic netlists of that time. Later figures say which netlist they come from. Unless a line says otherwise a figure was made by `signoff sim signoff/ponar.toml BENCH --corner CORNER` for one bench (`--schematic` where the line says schematic), or by `signoff run signoff/ponar.toml` for the table of all corners, and variants ran the same way on edited copies of `ip/`. Figures marked (plain) come from exploratory ngspice decks that load the kit's corner files the way signoff does, around edited copies of the blocks. Figures marked (plain, first) come from the first exploratory decks, which loaded the kit's process section directly with typical resistors and capacitors and had ideal sources on vin, vref and ibias. Neither kind is a sign-off figure.
+The pass array, the error amplifier and the adaptive-bias mirror are drawn (layout/) and every bench of the sign-off runs on their extracted netlists, with the other three blocks, the slew-enhancement path among them, from their schematics. Until the amplifier and the mirror were drawn only the array was extracted, and figures of that time say so. Figures before failure 9 below are from the schematic netlists of that time. Later figures say which netlist they come from. Unless a line says otherwise a figure was made by `signoff sim signoff/ponar.toml BENCH --corner CORNER` for one bench (`--schematic` where the line says schematic), or by `signoff run signoff/ponar.toml` for the table of all corners, and variants ran the same way on edited copies of `ip/`. Figures marked (plain) come from exploratory ngspice decks that load the kit's corner files the way signoff does, around edited copies of the blocks. Figures marked (plain, first) come from the first exploratory decks, which loaded the kit's process section directly with typical resistors and capacitors and had ideal sources on vin, vref and ibias. Neither kind is a sign-off figure.
 
 ## Headroom with the device sheet
 
@@ -55,6 +55,10 @@ b = 0.75 fails the efficiency at every point and the 12 µA tail reaches 97.00 %
 | 16 | The first loop model read 84.9° of phase margin at tt and 10 mA against the transistors' 64.6°, with the crossover within 3 % | the paper's first-order OTA leaves out the mirror poles, and PONAR's OTA loses 15° of phase at 10 MHz in its 80/2 µm flip mirror and 55/1 µm loads | one lag pole fa in the model, set from the OTA's measured phase at 10 MHz | model_agreement 2.95° worst (ff_hot, 1 mA) |
 | 17 | D of 1.107 at ff_hot and 10 mA (`iab_ratio`), 97.050 % efficiency there, a margin of about 5 µA | Measured device by device at 10 mA (settled transient, schematic blocks, a temporary configuration under build/): the turn-round M7 had its drain on the M8 node, 0.47 V above M6's drain on ff_hot, and barrier lowering gave it 7.6 % more current than M6/10. M8' had 0.22 V more across it than M8 and added 3.1 %. On ss_cold both go the other way (M7 −6.8 %, M8' −17 %), and the sense current itself is right at every corner (I6 97 to 100 µA) | A cascode M7c on M7, the unit of M7, biased from about M8/10 through replicas of M7c and M6, so that M7's drain sits within 30 mV of `sense`. The bias has a state with no current at all, so a long diode M7s from the M8 node starts it | D 1.042 and 97.134 % at ff_hot (about 14 µA of margin); undershoot at ss_hot 132.5 to 135.0 mV, because D at 1 mA on ss_hot also falls (1.060 to 1.013) and the adaptive tail is smaller; PM unchanged |
 | 18 | After failure 17 the dropout bench took 58 s at tt with every block from its schematic and 18.5 min with the array extracted, and its tt log counted dynamic gmin stepping at 488 of 551 points, true gmin at 222 and source stepping at 59 | signoff runs ngspice with the kit's start-up file, whose HSPICE compatibility mode makes ngspice solve every point of a dc sweep from scratch with the whole operating-point sequence (a one-diode deck took 9 iterations a point with it and 2 without; raising itl1 or itl2 did not help). Before the cascode each fresh solve needed dynamic gmin stepping, which succeeded. The self-biased cascode bias of failure 17 has a zero-current solution, so dynamic gmin failed at about 220 points and true gmin and source stepping followed | The cascode bias is about ibias/10 (0.2 µA) from a 2/1 µm PMOS on the ibias diode into the 0.5/0.5 µm replicas of M7c and M6, and the start-up diode M7s is gone. The bias has no zero-current state and turns off with en low. The dropout bench searches in about 50, 5 and 1 mV steps inside the 2 % bracket, 21 to 28 points in place of 551 | Dropout 7 to 10 s at every corner on the extracted array, with the figure of the 1 mV sweep to the last digit (90.73602 mV at tt, 127.9006 mV at ss_cold; the 1 mV sweep on the new circuit took 174 s and 95 s). M7's drain now sits 0.10 to 0.15 V below `sense` at 10 mA, D at ff_hot is 1.022 and the efficiency there 97.170 % (`quiescent --corner ff_hot --at iload=10m`), startup_adaptive 0.757 at ss_cold, undershoot at ss_hot 134.5 mV. PM and GM at ff_hot and ss_cold moved by 0.4° and 0.1 dB at most |
+| 29 | The start-up bench read the adaptive tail through `@m.xdut.xcore.xabl.xm8a...`, which is gone once the mirror is extracted, and the run failed ("no such vector") | a device path in a figure, as in failure 15 | startup is a command bench (scripts/startup_bench.py). It runs benches/startup.sp on the corner's netlists with ponar_core's `tail` split at the mirror's pin and a 0 V source vadaptive between the pieces, the way the model bench splits its nets | iab_ratio 0.758 at ss_cold with the drawn mirror, 17 s for both loads |
+| 30 | With the amplifier and mirror extracted the transient benches took twice as long or more: load_step 66 s at ss_hot, step_zero about 74 s a point, line_step about 47 s a point | 210 more devices and their capacitors, stepped at a 2 ns maximum over 23 to 35 µs | maximum step 5 ns in load_step and 10 ns in step_zero and line_step | figures within 0.1 mV: undershoot 148.05 to 147.96 mV (ss_hot), step_zero dip 676.52 to 676.39 mV and ringing 3.081 to 3.069 mV (ss_hot, 10 mA), line step 130.66 to 130.69 mV (ss_hot, 0 mA); 24 to 40 s a point |
+| 31 | The first runs of the amplifier's and mirror's rows judged tt alone ("2 of 2 items" in 6 s) | a sampled row without a corner list runs at the typical corner only | each block row lists the five corners | the rows run at every corner |
+| 32 | The datasheet's noise deck reads M3's and M3''s share by device name, which the extracted amplifier does not keep | device names in a figure | the noise runs take every block from its schematic (`--schematic`), and the datasheet says so | |
 
 ## Bench times
 
@@ -177,6 +181,86 @@ Worst figure of each row over the five corners, on the schematic of every block 
 | sense_ratio | 97.98 to 103.33 | 97.98 to 103.33 | ff_hot 1 mA, ff_cold 10 mA |
 
 The undershoot grows by 2.6 mV with the array's own wiring and junction capacitance. Signoff gives 548 fF of wiring (wiring_fF), where the schematic carried 300 fF of estimated gate and vout wire load. The mismatch row moves by 6.7 mV for another reason: the extracted netlist has 390 devices, each with its own mismatch draw, so the 30 fixed-seed samples of the OTA and divider are different draws. With 300 samples the same row reads 1.2229 V on the schematic.
+
+## Drawn amplifier and adaptive-bias mirror
+
+The error amplifier and the adaptive-bias mirror are drawn by their own scripts (`make layout`, layout/ponar_ota.py and layout/ponar_abl.py, pictures in doc/ponar_ota_layout.png and doc/ponar_abl_layout.png). Each ratio is drawn as a count of one unit. Every bench of the regulator simulates both extracted, with the pass array, and the wire loads between blocks stay in ponar_core.
+
+### Error amplifier
+
+One column of three regions, 37.7 × 109.0 µm:
+
+| region | devices | arrangement |
+|---|---|---|
+| substrate, bottom | cascode-bias diodes Mc1 (10 × 10/1) and Mc0 (4 × 13.5/0.5); loads M2, mirrors M3/M3', cascodes M11/M11' | two rows of the 55/1 unit in four 13.75 µm fingers: M2 M2' M3 M3' M2' M2 and the same reversed, M11 and M11' at the row ends, dummies on vss |
+| pair well, middle | M1/M1' | two rows of 20 two-finger units of 10/0.25, each row ABBA five times, one dummy on tail at each end, its own n-well on tail 1.5 µm from the vin well |
+| vin well, top | flip mirror M10/M10b, bias Mb0 to Mb5, enable switches | two rows of M10 M10b M10b M10 in 10/2 units with dummies on vin; Mb0 between Mb1 to Mb4 with dummies |
+
+The M1 and M1' centroids fall on the array's centre, and the array is symmetric under a half turn. All four load and mirror centroids fall on their array's centre, and the counts 8 : 8 : 4 : 4 fingers draw b = 0.5. Every net leaves its band on a met2 track to a met3 trunk in a channel on the left, and each port's pin sits on met2 at the left edge. Each n-well has an n-tap ring on its own body net, and a tap strip runs between every two rows.
+
+### Adaptive-bias mirror
+
+Two rows, each in its own tap ring, 505.9 µm² in all:
+
+| row | unit | order |
+|---|---|---|
+| NMOS, bottom | 2.5/0.5 | dummy, 10 M6, M7, M7c, M9, M7c, M7, 10 M6, dummy |
+| PMOS, top, in the n-well | 1.25/1 | dummy, 9 M8', M8, M8, 9 M8', dummy |
+
+M9 and the M8 pair stand at the centre of their rows on diffusion of their own, since no neighbour shares their drain stripe. The replica stack Mr1 and Mr2 sits right of the NMOS row, and the enable switch Men3 and the replica PMOS Mr0 right of the PMOS row. Every vertical position follows from the unit sizes, so a unit or count change is one edit and a new DRC and LVS run. The schematic carries the drawn fingers: M6 as w=50 nf=20, M7 and M7c as w=5 nf=2, M8 as w=2.5 nf=2 and M8' as w=22.5 nf=18.
+
+### Sign-off of the blocks
+
+`signoff run signoff/ponar_ota.toml` and `signoff run signoff/ponar_abl.toml` each give SIGNOFF PASS.
+
+| figure | ponar_ota | ponar_abl |
+|---|---|---|
+| area_um2 | 4113.0 | 505.9 |
+| wiring_fF | 696.2 | 84.3 |
+| devices in the extracted netlist | 166, 14 of them dummies | 53, 4 of them dummies |
+| DRC, KLayout deck and Magic's full rules | no error | no error |
+| LVS | 18 devices and 8 ports after merging | 10 devices and 7 ports |
+| own row, mean ± 3σ of 30 samples | input offset −5.06 to 5.43 mV, limit ±7 mV (ss_cold, 0 mA) | D 0.607 to 1.153, limit 0.5 to 1.2 (ss_cold 100 µA, ff_cold 10 µA) |
+
+Extraction is capacitance only and ngspice's mismatch has no position term, so the rows judge the extracted block at the regulator's own operating point and say nothing of the arrangement. Each block's row bench (benches/ota_offset.sp, benches/abl_ratio.sp) holds the block where the regulator holds it. The corner params of each configuration (gate voltage, adaptive tail current and ref_half for the amplifier; tail voltage at 1 and 10 mA for the mirror) are written by `python3 scripts/block_oppoints.py` from the regulator's schematics at each corner. The amplifier's servo moves fb_amp until the gate sits at its operating voltage, and the offset is fb_amp minus ref_half.
+
+The arrangement is checked by tests/test_layout_ota.py and tests/test_layout_abl.py. Each writes the GDS, reads every gate back as poly over diffusion, names it from the script's record of its units, and checks unit sizes and counts against ip/, coinciding centroids, symmetry about the array's centre and a dummy at both ends of every row. Two planted grouping slips go with them. tests/faults/ota_pair_grouped.patch draws each pair row as ten M1 units and then ten M1' units, and tests/faults/abl_m8_grouped.patch moves M8 to the end of its row. Both still pass DRC and LVS, and the tests fail on them ("centroids apart", 11.0 µm; "m8 centroid off m8a", 13.0 µm). signoff's faults check applies each patch to a copy and passes.
+
+Two limits remain. M9 and the M8 pair stand on short diffusion with its edge 0.3 µm from the gate, while the other units sit inside long runs, so diffusion-edge stress can shift them against their references, and the extracted netlist carries nothing that shows it. The amplifier's ad and as in ip/ assume 0.29 µm stripes against the drawn 0.30 µm, so the extracted junctions are about 3 % larger.
+
+### Failures met in the layouts
+
+| # | seen | cause | fix |
+|---|---|---|---|
+| 1 | 30 licon.9 and psdm.5a errors in the amplifier's NMOS gate bars | poly contacts 0.20 µm from the p-tap strip above, where Magic wants 0.235 µm | strip 0.66 µm above the diffusion, band gap 1.60 to 1.64 µm |
+| 2 | li spacing errors at the mirror's ring corners | side li stopped 0.03 µm short of the top and bottom pieces | side li through the corners |
+| 3 | li enclosure of licon short on the 2 µm Mr0 | contacts started 0.06 µm from the diffusion edge | contacts 0.12 µm in |
+| 4 | met2 enclosure of via1 short on 0.30 µm met2 verticals | 0.075 µm at the sides, 0.06 µm at the end | verticals 0.32 µm wide, ending 0.085 µm past the via |
+| 5 | With the 1.25/1 PMOS unit, DRC errors near the PMOS row, LVS with vin shorted to vss and ibias through the substrate, and 40 via.4a errors | the n-well ring's top followed the PMOS row's height and ran through Men3 (4 µm) and Mr0 (2 µm), and the tail track stood at a fixed height above the old 7 µm row | ring from the tallest device of its band, tail track at the unit's middle |
+| 6 | With a 5/0.5 NMOS unit (a step of the efficiency attempts below), 32 failing rule groups and vin shorted to vss | the p-tap ring's top and the n-well ring's bottom were fixed numbers inside the wider row | every ring, row and track position derived from the unit sizes |
+| 7 | The mirror's count test failed after D went to 0.9 | the ratio 10 was written into the test | unit sizes, counts and ratios read from ip/ponar_abl.spice |
+
+## Efficiency over mismatch
+
+The project's row efficiency_mismatch takes the efficiency at 10 mA over 30 fixed-seed samples at each corner and requires mean − 3σ ≥ 97 %. Before the blocks were drawn the samples at ff_hot spread from 96.925 to 97.331 % (σ 0.092 %, mean − 3σ 96.88 %, `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`, extracted array). The mirror's row asks D within 0.5 to 1.2 as mean ± 3σ at 10 and 100 µA of sense current. On that netlist it read 0.517 to 1.420 (`signoff sim signoff/ponar_abl.toml abl_ratio --at isense=10u --schematic`, ss_cold and ff_hot).
+
+Two sources carry the spread. A copy of the quiescent deck with current probes on M6, M7, M8' and M3/M3' (30 samples, ff_hot, 10 mA, schematic blocks, a temporary configuration under build/) put the sense current's σ at 2.26 µA. The sense bench gives B a σ of 2.36 at ff_hot and 10 mA (`signoff sim signoff/ponar_pass.toml sense --corner ff_hot --at iload=10m --samples 30`), and M4's drain offset explains 2 % of that variance, so it is M4's own threshold on its 2.2 µm² of gate. Every branch of the quiescent current scales with I_sense by about 2.65, so B alone spreads the input current by 6 µA (σ). The rest was D. At 7/0.35 µm M8 runs in weak inversion and gave D a σ of 6 to 9 %, and barrier lowering moved the PMOS half of D from 0.83 (ss_cold) to 1.11 (ff_hot, 10 µA). B's part is fixed by the drawn array, so the attempts worked on D and its mean.
+
+The attempts ran on edited copies of ip/ponar_abl.spice through temporary configurations under build/. Until the mirror was drawn its schematic ran with the other blocks as the line says. The efficiency column is mean − 3σ over 30 samples at 10 mA (`quiescent --samples 30`), the undershoot is `load_step --corner ss_hot --at vdd=1.6`, and D is the mirror's row at ff_hot 10 µA and ss_cold 10 µA (`abl_ratio`, 30 samples, schematic mirror alone until line 5).
+
+| # | change | efficiency, ff_hot | D, ff_hot / ss_cold at 10 µA | undershoot, ss_hot | netlists | kept |
+|---|---|---|---|---|---|---|
+| 0 | as before | 96.88 % | 1.420 / 0.517 | 135.6 mV | extracted array | |
+| 1 | M8 4 × 7/1, M8' 40 units, M6, M7 and M9 at L = 1 with twice the width | 96.974 % | 1.132 / 0.817 | 157.2 mV (38 M8' units) | extracted array, schematic blocks | no |
+| 2 | M8 7/0.7, M8' 70/0.7, NMOS as line 1 | 96.975 % | 1.187 / 0.724 | 145.4 mV, of which the PMOS alone 143.2 mV and the NMOS alone 138.3 mV | same | no |
+| 3 | M8 2 × 1.25/1, M8' 18 units (D = 0.9), NMOS as line 1 | 97.136 % | 1.062 / 0.656 | 146.0 mV | same | no |
+| 4 | line 3 with the NMOS unit 5/0.5 (M6 100/0.5) | 97.102 % (ff_cold 97.095 %) | 1.051 / 0.681, ff_cold 1.087 | 149.1 mV | three blocks extracted | taken, then line 6 |
+| 5 | line 4 with the PMOS unit 1.75/0.7 | 97.086 % (ff_cold 97.079 %) | 1.118 / 0.601, ff_cold 1.171 | 146.9 mV | three blocks extracted, in a scratch clone | no |
+| 6 | line 3 with the NMOS unit 2.5/0.5 as before (M6 50/0.5) | 97.179 % (ff_cold 97.180 %) | 1.091 / 0.607, ff_cold 1.153 | 147.9 mV | three blocks extracted | yes |
+
+Line 1 shows the trade. More gate area on M8 slows the M8 node, which the adaptive tail waits on during the 1 to 10 mA step, and the undershoot limit of 150 mV sets how far the area can go. Line 3 keeps M8's area at that of the 7/0.35 device and runs it nearer strong inversion (W/L = 2.5), where a threshold step moves the current less than half as much, and L = 1 holds the PMOS half of D within 0.85 to 0.90 over the corners. D = 0.9 takes 15 µA off the input current at ff_hot and lets mean − 3σ clear 97 % despite B's 6 µA. With D at 0.95 (M8' 19 units) the same copy with the schematic mirror read 145.8 mV and 97.052 %, against 147.1 mV and 97.126 % at 0.9, so 0.9 was kept. Line 4 took the larger NMOS unit for its D margin at ff_cold, and cost 1.2 mV of undershoot against line 6, which the drawn mirror no longer needs: each drawn unit carries its own mismatch draw, and the extracted mirror's D spreads less than its schematic at every corner (ff_cold 10 µA: σ 0.058 drawn, 0.079 schematic, line 4's sizes).
+
+D = 0.9 also lowers the tail at light load, and the loop at 10 mA. On the final netlists the lowest phase margin is 52.1° (ss_cold, 0 mA; 53.8° before), startup_adaptive reads 0.758 at ss_cold, and the undershoot at ss_hot has 2.1 mV left to its limit.
 
 ## Corner crossings
 
