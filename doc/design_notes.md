@@ -347,7 +347,7 @@ Without SIGNOFF_ILOAD the bench extracts the parameters at 0, 0.1, 0.5 and 1 to 
 
 K stays positive everywhere, between 1.03 and 1.17 with the sink. The plan's gmp/(2BD·gm3) does not describe this amplifier. M8' returns the sense current to the common tail, so a change of it reaches the gate only through the difference between the two halves of the current-mirror OTA, and with a current sink the pass current, and with it the sense current, can move at DC only by the divider's share and through the sense ratio's dependence on the output. With the resistor the output, and so the pass current, follows the gate, and the gain rises to 0.72 at ss_cold and 2 mA, where ro3 is still high, and 0.73 at ff_hot and 11 mA. That leaves a margin of about 10 % to 0.8. The model bench was also run at two supply crossings (`signoff sim signoff/ponar.toml model --corner ff_hot --at vdd=1.6`, and ss_cold at 1.95 V): the largest resistor-load gains were 0.62 and 0.33, no point failed, and pm_error_deg was 3.00° and 1.53° at most. The four crossings with swapped passives were not run for the model bench.
 
-The planted fault tests/faults/abl_mirror_decade.patch draws M8' ten times too wide, so D = 0.1. In its first run (`signoff run signoff/ponar.toml --only faults`) the adaptive-loop gain with the resistor reached 2.8 (ff_cold) to 13.4 (tt), with 8 to 11 failing points a corner. At ss_cold the amplifier's output resistance with the adaptive loop open came out negative, and the bench stopped with an error there. signoff does not count a run that gives no value as the fault being caught, so the bench now counts such a point as a failing point with its reason, and keeps going.
+The planted fault tests/faults/abl_mirror_decade.patch draws M8' ten times too large. Its first form, on the schematic M8' of that time, read an adaptive-loop gain with the resistor of 2.8 (ff_cold) to 13.4 (tt), with 8 to 11 failing points a corner (`signoff run signoff/ponar.toml --only faults`). At ss_cold the amplifier's output resistance with the adaptive loop open came out negative, and the bench stopped with an error there. signoff does not count a run that gives no value as the fault being caught, so the bench now counts such a point as a failing point with its reason, and keeps going. Once the mirror was drawn and extracted in every bench, a patch of the schematic alone no longer reached the simulation, so the fault now sets 180 units of M8' in the schematic and in the layout script alike (its build is `make layout`). The mirror with 180 units still matches its schematic in LVS. In a scratch copy with the patch, `signoff sim signoff/ponar.toml model --corner tt` read a largest resistor-load gain of 10.58 and 10 failing points. The long PMOS row breaks two ring-corner rules (li.5, licon.7) in that copy, which the fault does not need.
 
 ## Open points
 
