@@ -355,8 +355,9 @@ No row of the specification that the transistors carry is missed, on the extract
 
 - The steps from zero load and the zero-load line step miss the slew-enhancement path's own rows (Slew-enhancement path above). The 0 to 10 mA step from zero load also overshoots once the gate has caught up, within about 100 ns of the dip: 1.483 V at ss_hot and 1.402 V at tt with the path, against 1.386 V and 1.355 V without it (1.6 V; copies of benches/step_zero.sp with a maximum taken from 3 to 5 µs, run through signoff/ponar.toml and through the phase-margin script's copy without the path). The datasheet's plot at tt and 1.8 V shows 1.53 V. No row judges this peak, which exceeds the 1.32 V of the release and start-up rows, so the path makes this figure worse while it improves the dip. The 0 to 1 mA step of the function bench, which no row judges, dips with the path in place as well.
 - The output noise is 1.1 to 1.3 µV/√Hz at 1 kHz, and about half of its power is the flicker noise of the OTA's output mirrors M3 and M3' (`.noise` estimate, tt, `make datasheet`). No row judges it, and the clock and data recovery domain's own budget for it is not known here.
-- The efficiency margin at ff_hot is about 18 µA (97.158 % with the path in place) after failures 17 and 18. The rest of D's error there is M8' (its drain on the tail has 0.22 V more than M8's diode) and some of M7, whose drain now sits 0.10 to 0.15 V below `sense`. Matching M8's drain to the tail would need a bias that tracks the tail, which no port of `ponar_abl` carries, so it was not tried. Over 30 fixed-seed samples at ff_hot and 10 mA the efficiency spreads from 96.925 to 97.331 % (σ 0.092 %; `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`, extracted array). No row takes the efficiency over mismatch yet, and some samples still read below 97 %.
-- The model bench takes 82 to 108 s at each corner (the bench times above), over the minute that every bench is held to. It was 98 to 205 s before failure 18.
+- The efficiency over mismatch is now a row (efficiency_mismatch, Efficiency over mismatch above), met at every corner with about 0.18 % of margin at ff_hot and ff_cold. Its largest part is B's spread from M4's 2.2 µm² of gate, 6 µA of input current (σ), which only a redrawn array could narrow.
+- The undershoot at ss_hot has about 2 mV left to its 150 mV limit with D = 0.9 and the drawn blocks (147.9 mV, `signoff sim signoff/ponar.toml load_step --corner ss_hot --at vdd=1.6`). It was 135.6 mV before the blocks were drawn and D lowered.
+- The model bench's Routh-Hurwitz sweep takes about 220 s at ff_cold with the three blocks extracted, one run of the bench, over the minute that every bench is held to (82 to 108 s with the array alone, 98 to 205 s before failure 18). Each of its 27 points solves the operating point afresh for seven analyses under the kit's HSPICE mode, and each solve starts with dynamic gmin stepping. Reading one AC point a decade in place of five took 17 % off. A shorter sweep would judge fewer points, so it was not shortened.
 - The sense-ratio row has no mismatch samples. With 300 samples at tt and 10 mA on the extracted array, B spreads from 95.5 to 113.2 with σ 2.9, `casc` with σ 10 mV and M4's drain offset with σ 9 mV (`signoff sim signoff/ponar_pass.toml sense --corner tt --samples 300`). Most of it is expected from M4, whose two units have 2.2 µm² of gate between them, and from TA's two 0.18 µm² units; the spread was not split further. The adaptive current and the efficiency move with it, and no row judges that either.
 - M9 still runs near triode at ss_cold (0.21 V). In a trial with an ideal sink in its place it moved B by about 2 at 10 mA there (plain), which the sense-ratio row includes.
 - The mismatch row takes, for each sample, whichever of the zero-load and full-load outputs lies farther from 1.2 V, because the row allows one value a sample, so its σ is wider than either load's own. With 30 samples the row also moves by several millivolts whenever a device is added anywhere, because the draws shift: an inert extra PMOS on vin moved it by 4.4 mV. The 300-sample figure (1.2229 V) is the better estimate of the margin.
