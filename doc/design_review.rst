@@ -172,4 +172,4 @@ The slew-enhancement and drawn-block sections of the plan were reviewed before t
      - A drawn block's row on its nominal DC figure reads the schematic exactly, so a grouped pair passes LVS and every row.
      - risk
      - Block rows over mismatch samples and tests of the layout scripts.
-     - Not built yet: it belongs to the drawing of the error amplifier and the adaptive-bias mirror, which follows the slew-enhancement path.
+     - ``ota_offset`` in signoff/ponar_ota.toml and ``abl_ratio`` in signoff/ponar_abl.toml, each over 30 samples at every corner with the block extracted and held at the regulator's operating point (-5.06 to 5.43 mV against +-7 mV; D 0.607 to 1.153 against 0.5 to 1.2). tests/test_layout_ota.py and tests/test_layout_abl.py check centroids, symmetry and end dummies on the written GDS, and the planted slips tests/faults/ota_pair_grouped.patch and tests/faults/abl_m8_grouped.patch, which pass DRC and LVS, make them fail in each block's sign-off run. The wire loads stay in ponar_core.

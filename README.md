@@ -16,7 +16,7 @@ PONAR is a capacitor-free low-dropout regulator for SKY130 that supplies 1.2 V a
  ref_half, fb ──► ponar_slew (dip and rise detectors) ──► gate pull-down, gate pull-up, vout shunt
 ```
 
-The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' returns the same current to the OTA tail, so the amplifier's bandwidth follows the load. M9 biases the replica TA, which sets the gate of the triode nulling transistor TM, so the resistance in series with CM falls roughly as 1/gmp. The slew-enhancement path ponar_slew watches the same loop error as the OTA, ref_half against fb, through two small pairs of its own. CF makes a fast output excursion appear at fb almost one to one, so an output that falls or rises by more than a few tens of millivolts trips one side, which then pulls the pass gate down, or pulls it up and shunts the surplus from vout, with bounded currents from mirrors. Both sides are class B and off at rest, take their bias from the ibias diode, and turn off with en low. The sizes and their reasons are beside each device in `ip/`, and doc/design_notes.md explains them.
+The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' returns 0.9 of that current to the OTA tail (D = 0.9), so the amplifier's bandwidth follows the load. M9 biases the replica TA, which sets the gate of the triode nulling transistor TM, so the resistance in series with CM falls roughly as 1/gmp. The slew-enhancement path ponar_slew watches the same loop error as the OTA, ref_half against fb, through two small pairs of its own. CF makes a fast output excursion appear at fb almost one to one, so an output that falls or rises by more than a few tens of millivolts trips one side, which then pulls the pass gate down, or pulls it up and shunts the surplus from vout, with bounded currents from mirrors. Both sides are class B and off at rest, take their bias from the ibias diode, and turn off with en low. The sizes and their reasons are beside each device in `ip/`, and doc/design_notes.md explains them.
 
 ## Pins
 
@@ -31,44 +31,47 @@ The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' ret
 
 ## Results
 
-Every row from one `signoff run signoff/ponar.toml`, and the sense ratio from one `signoff run signoff/ponar_pass.toml`, both from `.ci/run` on a clean clone of commit fd58d30. The pass array is drawn and extracted (capacitance only), and every bench of both runs simulates the extracted array with the other five blocks from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch rows, over 30 fixed-seed samples at each corner. The verdict of the regulator's run is SIGNOFF OPEN, because the four missed rows of the slew-enhancement path stand in signoff/pending. doc/crossings.md gives the same rows at six corner crossings.
+Every row from one `signoff run` of each configuration, from `.ci/run` on a clean clone of commit c20717c. The pass array, the error amplifier and the adaptive-bias mirror are drawn and extracted (capacitance only), and every bench of the regulator simulates them extracted with the other three blocks from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch rows, over 30 fixed-seed samples at each corner. The regulator's run ends SIGNOFF OPEN, because the four missed rows of the slew-enhancement path stand in signoff/pending, and the runs of the three drawn blocks end SIGNOFF PASS. doc/crossings.md gives the same rows at six corner crossings.
 
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
-| function_typical: output error, enable and load sequence | ≤ 3 % | 0.14 % | | extracted array | met |
-| function | ≤ 3 % | 0.14 % | 0.65 % (ss_hot) | extracted array | met |
-| phase_margin at 0, 0.1, 1, 10 mA | ≥ 45° | 55.0° (0 mA) | 53.8° (ss_cold, 0 mA) | extracted array | met |
-| gain_margin at 0, 0.1, 1, 10 mA | ≥ 10 dB | 19.7 dB (0.1 mA) | 16.0 dB (ff_cold, 0.1 mA) | extracted array | met |
-| undershoot, 1 to 10 mA in 100 ns at 1.6 V | ≤ 150 mV | 102.8 mV | 135.6 mV (ss_hot) | extracted array | met |
-| undershoot_stretch | ≤ 60 mV | 102.8 mV | 135.6 mV (ss_hot) | extracted array | missed, stretch |
-| vout_accuracy at 0 and 10 mA, 1.6 and 1.95 V | 1.164 to 1.236 V | 1.1984 V | 1.2028 V (ff_hot) | extracted array | met |
-| vout_mismatch, mean ± 3σ | 1.164 to 1.236 V | 1.1760 to 1.2252 V | 1.1747 V (ff_cold), 1.2277 V (ff_hot) | extracted array | met |
-| dropout at 10 mA | ≤ 300 mV | 90.7 mV | 127.9 mV (ss_cold) | extracted array | met |
-| psr at 1 MHz, 10 mA | ≥ 18 dB | 23.8 dB | 21.6 dB (ss_hot) | extracted array | met |
-| psr_stretch | ≥ 28 dB | 23.8 dB | 21.6 dB (ss_hot) | extracted array | missed, stretch |
-| efficiency at 10 mA | ≥ 97 % | 97.34 % | 97.16 % (ff_hot) | extracted array | met |
-| quiescent_current at 0 mA, tt only | ≤ 90 µA | 27.6 µA | | extracted array | met |
-| startup_settle, 10 µs ramp, 0 and 10 mA | ≤ 20 µs | 11.3 µs (10 mA) | 14.6 µs (ss_cold, 10 mA) | extracted array | met |
-| startup_overshoot | ≤ 1.32 V | 1.215 V | 1.267 V (ff_hot, 0 mA) | extracted array | met |
-| startup_adaptive, I_AB over I_pass/100 | ≥ 0.5 | 0.91 | 0.76 (ss_cold) | extracted array | met |
+| function_typical: output error, enable and load sequence | ≤ 3 % | 0.14 % | | three blocks extracted | met |
+| function | ≤ 3 % | 0.14 % | 0.66 % (ss_hot) | three blocks extracted | met |
+| phase_margin at 0, 0.1, 1, 10 mA | ≥ 45° | 53.8° (0 mA) | 52.1° (ss_cold, 0 mA) | three blocks extracted | met |
+| gain_margin at 0, 0.1, 1, 10 mA | ≥ 10 dB | 19.4 dB (0.1 mA) | 16.5 dB (ff_cold, 0.1 mA) | three blocks extracted | met |
+| undershoot, 1 to 10 mA in 100 ns at 1.6 V | ≤ 150 mV | 111.0 mV | 147.9 mV (ss_hot) | three blocks extracted | met |
+| undershoot_stretch | ≤ 60 mV | 111.0 mV | 147.9 mV (ss_hot) | three blocks extracted | missed, stretch |
+| vout_accuracy at 0 and 10 mA, 1.6 and 1.95 V | 1.164 to 1.236 V | 1.1984 V | 1.2028 V (ff_hot) | three blocks extracted | met |
+| vout_mismatch, mean ± 3σ | 1.164 to 1.236 V | 1.1780 to 1.2221 V | 1.1771 V (ff_cold), 1.2249 V (ff_hot) | three blocks extracted | met |
+| dropout at 10 mA | ≤ 300 mV | 90.5 mV | 128.0 mV (ss_cold) | three blocks extracted | met |
+| psr at 1 MHz, 10 mA | ≥ 18 dB | 23.2 dB | 20.9 dB (ss_hot) | three blocks extracted | met |
+| psr_stretch | ≥ 28 dB | 23.2 dB | 20.9 dB (ss_hot) | three blocks extracted | missed, stretch |
+| efficiency at 10 mA | ≥ 97 % | 97.41 % | 97.35 % (ff_hot) | three blocks extracted | met |
+| quiescent_current at 0 mA, tt only | ≤ 90 µA | 27.6 µA | | three blocks extracted | met |
+| startup_settle, 10 µs ramp, 0 and 10 mA | ≤ 20 µs | 11.3 µs (10 mA) | 14.6 µs (ss_cold, 10 mA) | three blocks extracted | met |
+| startup_overshoot | ≤ 1.32 V | 1.216 V | 1.268 V (ff_hot, 0 mA) | three blocks extracted | met |
+| startup_adaptive, I_AB over I_pass/100 | ≥ 0.5 | 0.85 | 0.76 (ss_cold) | three blocks extracted | met |
 | sense_ratio B at 1 and 10 mA (drawn array alone) | 95 to 105 | 101.1 to 101.7 | 97.98 (ff_hot, 1 mA), 103.33 (ff_cold, 10 mA) | extracted array | met |
-| model_agreement: model against transistors, PM at 1 and 10 mA | ≤ 5° | 2.53° (1 mA) | 3.04° (ff_hot, 1 mA) | model, parameters from the extracted array | met |
-| routh_hurwitz: failing points from 0 to 11 mA, sink and resistor | 0 | 0 | 0 | model, parameters from the extracted array | met |
+| model_agreement: model against transistors, PM at 1 and 10 mA | ≤ 5° | 2.93° (1 mA) | 3.16° (ff_hot, 1 mA) | model, parameters from the three blocks extracted | met |
+| routh_hurwitz: failing points from 0 to 11 mA, sink and resistor | 0 | 0 | 0 | model, parameters from the three blocks extracted | met |
 
-The project's own rows follow. enable_off judges the output with en low. The others judge the slew-enhancement path: steps from true zero load and the release back to zero at 1.6 V, an input step from 1.6 to 1.95 V and back in 100 ns, and the idle current of the path's output devices.
+The project's own rows follow. enable_off judges the output with en low. The next seven judge the slew-enhancement path: steps from true zero load and the release back to zero at 1.6 V, an input step from 1.6 to 1.95 V and back in 100 ns, and the idle current of the path's output devices. efficiency_mismatch takes the efficiency over mismatch, and the last two rows judge the amplifier and the mirror alone, extracted, at the regulator's own operating point of each corner.
 
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
-| enable_off: output with en low at 0.1 and 10 mA | ≤ 50 mV | 2.9 mV | 17.2 mV (ff_hot, 0.1 mA) | extracted array | met |
-| step_zero_dip, 0 to 10 mA in 100 ns | ≤ 200 mV | 399.8 mV | 674.3 mV (ss_hot) | extracted array | missed, pending |
-| step_zero_small_dip, 0 to 1 mA in 100 ns | ≤ 100 mV | 188.3 mV | 240.5 mV (ss_hot) | extracted array | missed, pending |
-| release_peak, 10 mA to zero in 100 ns | ≤ 1.32 V | 1.403 V | 1.448 V (ss_hot) | extracted array | missed, pending |
-| step_ringing, from 5 µs after each edge, 1 and 10 mA | ≤ 5 mV | 2.4 mV | 3.6 mV (ss_hot, 1 mA) | extracted array | met |
-| line_step, 0 and 10 mA | ≤ 60 mV | 136.6 mV | 144.8 mV (ff_cold, 0 mA) | extracted array | missed, pending |
-| line_step_settle, within 1 % | ≤ 5 µs | 3.6 µs | 4.1 µs (ss_hot, 0 mA) | extracted array | met |
-| slew_idle_na, mean + 3σ of 30 samples, 0 and 10 mA | ≤ 10 nA | 0.02 nA | 7.17 nA (ff_hot, 0 mA) | extracted array | met |
+| enable_off: output with en low at 0.1 and 10 mA | ≤ 50 mV | 2.9 mV | 17.3 mV (ff_hot, 0.1 mA) | three blocks extracted | met |
+| step_zero_dip, 0 to 10 mA in 100 ns | ≤ 200 mV | 401.1 mV | 676.4 mV (ss_hot) | three blocks extracted | missed, pending |
+| step_zero_small_dip, 0 to 1 mA in 100 ns | ≤ 100 mV | 182.9 mV | 236.8 mV (ss_hot) | three blocks extracted | missed, pending |
+| release_peak, 10 mA to zero in 100 ns | ≤ 1.32 V | 1.404 V | 1.451 V (ss_hot) | three blocks extracted | missed, pending |
+| step_ringing, from 5 µs after each edge, 1 and 10 mA | ≤ 5 mV | 2.3 mV | 3.6 mV (ss_hot, 1 mA) | three blocks extracted | met |
+| line_step, 0 and 10 mA | ≤ 60 mV | 138.9 mV | 146.2 mV (ff_cold, 0 mA) | three blocks extracted | missed, pending |
+| line_step_settle, within 1 % | ≤ 5 µs | 3.6 µs | 4.1 µs (ss_hot, 0 mA) | three blocks extracted | met |
+| slew_idle_na, mean + 3σ of 30 samples, 0 and 10 mA | ≤ 10 nA | 0.01 nA | 6.94 nA (ff_hot, 0 mA) | three blocks extracted | met |
+| efficiency_mismatch, mean − 3σ of 30 samples at 10 mA | ≥ 97 % | 97.21 % | 97.18 % (ff_hot) | three blocks extracted | met |
+| ota_offset, mean ± 3σ of 30 samples at the zero-load and full-load tails | −7 to 7 mV | −4.77 to 4.93 mV | −5.06 mV (ff_cold, 0 mA), 5.43 mV (ss_cold, 0 mA) | extracted amplifier alone | met |
+| abl_ratio D, mean ± 3σ of 30 samples at 10 and 100 µA of sense current | 0.5 to 1.2 | 0.689 to 1.117 | 0.607 (ss_cold, 10 µA), 1.153 (ff_cold, 10 µA) | extracted mirror alone | met |
 
-The missed rows and their attempts are in doc/design_notes.md (Slew-enhancement path). The path's detectors answer in 25 to 100 ns from their sub-microampere bias, which is too slow for a 100 ns edge on 100 pF, so the path shortens the zero-load dip by about a quarter (937 to 674 mV at ss_hot) and lowers the release peak only a little (1.480 to 1.448 V). Its phase-margin effect is 0.17° at most (doc/slew_margin.md), and it adds 0.7 to 0.8 µA of supply current.
+The missed rows and their attempts are in doc/design_notes.md (Slew-enhancement path). The path's detectors answer in 25 to 100 ns from their sub-microampere bias, which is too slow for a 100 ns edge on 100 pF, so the path shortens the zero-load dip by about a quarter (937 to 674 mV at ss_hot, before the amplifier and mirror were drawn) and lowers the release peak only a little (1.480 to 1.448 V). Its phase-margin effect is 0.17° at most (doc/slew_margin.md), and it adds 0.7 to 0.8 µA of supply current.
 
 Three blocks are drawn, each by a short klayout.db script in layout/, and every bench of the regulator simulates their extracted netlists (capacitance only). Each passes the kit's KLayout DRC deck, Magic's full DRC and netgen LVS in its own configuration. The areas are signoff's figures from `signoff run signoff/BLOCK.toml`.
 
@@ -88,7 +91,7 @@ Each picture was made by `$PYTHON_EXE layout/BLOCK.py --png doc/BLOCK_layout.png
 
 The datasheet, doc/datasheet.md, gives every row at every corner, the main curves, the area and the changes from the published design.
 
-Six planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row. tests/faults/abl_mirror_decade.patch draws M8' ten times too wide, which raises the adaptive-loop gain that the model bench extracts, and must fail the routh_hurwitz row. tests/faults/slew_pullup_wide.patch draws the slew path's gate pull-up at ten times its diode, so that it drives the pass gate past its zero-load point after a release, and must fail the step_ringing row. tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS. tests/faults/ota_pair_grouped.patch draws each row of the amplifier's input pair as ten M1 units and then ten M1' units, and tests/faults/abl_m8_grouped.patch moves M8 to one end of its row. Both still pass DRC and LVS, and the layout tests must fail on them.
+Six planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row. tests/faults/abl_mirror_decade.patch gives M8' ten times its units in the schematic and the layout script, which raises the adaptive-loop gain that the model bench extracts, and must fail the routh_hurwitz row. tests/faults/slew_pullup_wide.patch draws the slew path's gate pull-up at ten times its diode, so that it drives the pass gate past its zero-load point after a release, and must fail the step_ringing row. tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS. tests/faults/ota_pair_grouped.patch draws each row of the amplifier's input pair as ten M1 units and then ten M1' units, and tests/faults/abl_m8_grouped.patch moves M8 to one end of its row. Both still pass DRC and LVS, and the layout tests must fail on them.
 
 signoff/pending lists what is not built or not met, with the reason, and CI prints it on every run.
 
@@ -109,7 +112,7 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `make slew_margin` | the phase margin with and without the slew-enhancement path at every corner and load, written to doc/slew_margin.md, under a minute on 8 cores |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 10 minutes; run `make signoff` first, because the results table is read from its reports |
 
-One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 17 min 53 s on 8 cores at commit fd58d30, with 87.6 CPU-minutes of user time, and one model-bench run of a crossing beside it for its first minutes.
+One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 27 min 56 s on 8 cores at commit c20717c, with 137.2 CPU-minutes of user time; the regulator's rows took 870 s of it and its three planted faults 748 s.
 
 ## Layout of the repository
 

@@ -80,6 +80,26 @@ Every bench of the regulator was timed at its slowest corner with the pass array
 
 With ponar_slew in place the new benches take about 30 s (step_zero, 10 mA), 16 to 23 s (line_step) and 4.4 s a sample (slew_idle, 15 µs settled transient) at their slowest corners, and the others move by a second or less. The model bench is the one bench still over a minute. Every `ac` in ngspice solves its operating point afresh, so one corner needs 27 points times seven solves, and under the kit's HSPICE mode each takes the whole operating-point sequence. It was not shortened here.
 
+With the amplifier and the mirror drawn and extracted as well, each bench was timed again at one point of its slowest corners (`signoff sim signoff/ponar.toml BENCH --corner CORNER --samples 0 --at POINT -j 1`, four at a time beside three datasheet runs, so the figures are upper bounds), after failure 30 raised the maximum step of three transients. The model bench was timed on its own (`signoff sim signoff/ponar.toml model --corner ff_cold -j 3`).
+
+| bench | point | time |
+|---|---|---|
+| function | ff_cold, sequence | 33.4 s |
+| loop | ff_cold, 1 mA | 11.6 s |
+| load_step | ss_hot, 1.6 V | 36.8 s |
+| dc | ss_cold, 1.95 V | 8.3 s |
+| dropout | ff_hot, 10 mA | 21.8 s |
+| psr | ff_hot, 10 mA | 6.0 s |
+| quiescent | ss_cold, 10 mA | 8.7 s |
+| startup | ss_cold, 0 mA | 21.2 s |
+| enable | ff_hot, 0.1 mA | 40.9 s |
+| step_zero | ss_cold, 10 mA | 23.3 s |
+| line_step | ff_cold, 0 mA | 27.0 s |
+| slew_idle | ff_hot, 0 mA, one sample | 8.0 s |
+| model | ff_cold, Routh-Hurwitz sweep | about 219 s (263 s before its AC sweep was cut to one point a decade) |
+
+The block rows take seconds: `signoff run` spent 22 s on the amplifier's row and 12 s on the mirror's, 300 operating points each, on 8 cores.
+
 ## Slew-enhancement path
 
 ponar_slew takes the loop's own error, ref_half against fb_amp, into two small PMOS pairs of its own, one for each direction, and drives the pass gate and the output with class-B mirrors that are off at rest. CF makes a fast output excursion appear at fb almost one to one, while a DC error appears at a quarter, so a threshold of a few tens of millivolts at the pair is far outside regulation but close to a fast dip. Nothing in the path stores a copy of the output. Both sides take their bias from the ibias diode, so en low removes it, and the rise side also clamps its detector node and shunt gate to vss through a small inverter on en.
@@ -220,13 +240,47 @@ M9 and the M8 pair stand at the centre of their rows on diffusion of their own, 
 | devices in the extracted netlist | 166, 14 of them dummies | 53, 4 of them dummies |
 | DRC, KLayout deck and Magic's full rules | no error | no error |
 | LVS | 18 devices and 8 ports after merging | 10 devices and 7 ports |
-| own row, mean ± 3σ of 30 samples | input offset −5.06 to 5.43 mV, limit ±7 mV (ss_cold, 0 mA) | D 0.607 to 1.153, limit 0.5 to 1.2 (ss_cold 100 µA, ff_cold 10 µA) |
+| own row, mean ± 3σ of 30 samples at every corner | input offset −5.06 to 5.43 mV, limit ±7 mV (ff_cold and ss_cold, 0 mA) | D 0.607 to 1.153, limit 0.5 to 1.2 (ss_cold and ff_cold, 10 µA) |
 
 Extraction is capacitance only and ngspice's mismatch has no position term, so the rows judge the extracted block at the regulator's own operating point and say nothing of the arrangement. Each block's row bench (benches/ota_offset.sp, benches/abl_ratio.sp) holds the block where the regulator holds it. The corner params of each configuration (gate voltage, adaptive tail current and ref_half for the amplifier; tail voltage at 1 and 10 mA for the mirror) are written by `python3 scripts/block_oppoints.py` from the regulator's schematics at each corner. The amplifier's servo moves fb_amp until the gate sits at its operating voltage, and the offset is fb_amp minus ref_half.
 
 The arrangement is checked by tests/test_layout_ota.py and tests/test_layout_abl.py. Each writes the GDS, reads every gate back as poly over diffusion, names it from the script's record of its units, and checks unit sizes and counts against ip/, coinciding centroids, symmetry about the array's centre and a dummy at both ends of every row. Two planted grouping slips go with them. tests/faults/ota_pair_grouped.patch draws each pair row as ten M1 units and then ten M1' units, and tests/faults/abl_m8_grouped.patch moves M8 to the end of its row. Both still pass DRC and LVS, and the tests fail on them ("centroids apart", 11.0 µm; "m8 centroid off m8a", 13.0 µm). signoff's faults check applies each patch to a copy and passes.
 
 Two limits remain. M9 and the M8 pair stand on short diffusion with its edge 0.3 µm from the gate, while the other units sit inside long runs, so diffusion-edge stress can shift them against their references, and the extracted netlist carries nothing that shows it. The amplifier's ad and as in ip/ assume 0.29 µm stripes against the drawn 0.30 µm, so the extracted junctions are about 3 % larger.
+
+### Against the previous run
+
+Worst figure of each row over the five corners and the mismatch samples, in the sign-off run before the amplifier and mirror were drawn (`.ci/run` at commit fd58d30: the pass array extracted, the mirror with M8 7/0.35 and D = 1) and in the run with both drawn and extracted (`.ci/run` at commit c20717c: the mirror with M8 in 1.25/1 units and D = 0.9). The two runs differ in the mirror's sizes as well as in extraction, so a move is not extraction alone.
+
+| row | fd58d30 | c20717c | corner now |
+|---|---|---|---|
+| function | 0.65 % | 0.66 % | ss_hot |
+| phase_margin | 53.8° | 52.1° | ss_cold, 0 mA |
+| gain_margin | 16.0 dB | 16.5 dB | ff_cold, 0.1 mA |
+| undershoot | 135.6 mV | 147.9 mV | ss_hot |
+| vout_accuracy | 1.2028 V | 1.2028 V | ff_hot, 1.95 V |
+| vout_mismatch | 1.1747 to 1.2277 V | 1.1771 to 1.2249 V | ff_cold, ff_hot |
+| dropout | 127.9 mV | 128.0 mV | ss_cold |
+| psr | 21.6 dB | 20.9 dB | ss_hot |
+| efficiency | 97.16 % | 97.35 % | ff_hot |
+| efficiency_mismatch | no row (96.87 % from 30 samples) | 97.18 % | ff_hot |
+| quiescent_current | 27.6 µA | 27.6 µA | tt |
+| startup_settle | 14.6 µs | 14.6 µs | ss_cold, 10 mA |
+| startup_overshoot | 1.267 V | 1.268 V | ff_hot, 0 mA |
+| startup_adaptive | 0.76 | 0.76 | ss_cold |
+| model_agreement | 3.04° | 3.16° | ff_hot, 1 mA |
+| routh_hurwitz | 0 | 0 | |
+| enable_off | 17.2 mV | 17.3 mV | ff_hot, 0.1 mA |
+| step_zero_dip | 674.3 mV | 676.4 mV | ss_hot |
+| step_zero_small_dip | 240.5 mV | 236.8 mV | ss_hot |
+| release_peak | 1.448 V | 1.451 V | ss_hot |
+| step_ringing | 3.6 mV | 3.6 mV | ss_hot, 1 mA |
+| line_step | 144.8 mV | 146.2 mV | ff_cold, 0 mA |
+| line_step_settle | 4.1 µs | 4.1 µs | ss_hot, 0 mA |
+| slew_idle_na | 7.17 nA | 6.94 nA | ff_hot, 0 mA |
+| sense_ratio | 97.98 to 103.33 | 97.98 to 103.33 | ff_hot 1 mA, ff_cold 10 mA |
+
+The undershoot moved most, by 12.3 mV, and it is the row with the least margin now. The mismatch row narrowed on both sides. The extracted amplifier's 166 devices each carry their own draw, so the 30 samples are other draws, as with the pass array (Effect of extraction). The efficiency rose by 0.19 % with D = 0.9.
 
 ### Failures met in the layouts
 
@@ -242,15 +296,15 @@ Two limits remain. M9 and the M8 pair stand on short diffusion with its edge 0.3
 
 ## Efficiency over mismatch
 
-The project's row efficiency_mismatch takes the efficiency at 10 mA over 30 fixed-seed samples at each corner and requires mean − 3σ ≥ 97 %. Before the blocks were drawn the samples at ff_hot spread from 96.925 to 97.331 % (σ 0.092 %, mean − 3σ 96.88 %, `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`, extracted array). The mirror's row asks D within 0.5 to 1.2 as mean ± 3σ at 10 and 100 µA of sense current. On that netlist it read 0.517 to 1.420 (`signoff sim signoff/ponar_abl.toml abl_ratio --at isense=10u --schematic`, ss_cold and ff_hot).
+The project's row efficiency_mismatch takes the efficiency at 10 mA over 30 fixed-seed samples at each corner and requires mean − 3σ ≥ 97 %. Before the blocks were drawn the samples at ff_hot spread from 96.925 to 97.331 % (mean 97.150 %, σ 0.092 %, mean − 3σ 96.87 %, `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30` at commit b577955, extracted array). The mirror's row asks D within 0.5 to 1.2 as mean ± 3σ at 10 and 100 µA of sense current. On that netlist it read 0.517 to 1.420 (`signoff sim signoff/ponar_abl.toml abl_ratio --at isense=10u --schematic`, ss_cold and ff_hot).
 
 Two sources carry the spread. A copy of the quiescent deck with current probes on M6, M7, M8' and M3/M3' (30 samples, ff_hot, 10 mA, schematic blocks, a temporary configuration under build/) put the sense current's σ at 2.26 µA. The sense bench gives B a σ of 2.36 at ff_hot and 10 mA (`signoff sim signoff/ponar_pass.toml sense --corner ff_hot --at iload=10m --samples 30`), and M4's drain offset explains 2 % of that variance, so it is M4's own threshold on its 2.2 µm² of gate. Every branch of the quiescent current scales with I_sense by about 2.65, so B alone spreads the input current by 6 µA (σ). The rest was D. At 7/0.35 µm M8 runs in weak inversion and gave D a σ of 6 to 9 %, and barrier lowering moved the PMOS half of D from 0.83 (ss_cold) to 1.11 (ff_hot, 10 µA). B's part is fixed by the drawn array, so the attempts worked on D and its mean.
 
-The attempts ran on edited copies of ip/ponar_abl.spice through temporary configurations under build/. Until the mirror was drawn its schematic ran with the other blocks as the line says. The efficiency column is mean − 3σ over 30 samples at 10 mA (`quiescent --samples 30`), the undershoot is `load_step --corner ss_hot --at vdd=1.6`, and D is the mirror's row at ff_hot 10 µA and ss_cold 10 µA (`abl_ratio`, 30 samples, schematic mirror alone until line 5).
+The attempts ran on edited copies of ip/ponar_abl.spice through temporary configurations under build/. Until the mirror was drawn its schematic ran with the other blocks as the line says. The efficiency column is mean − 3σ over 30 samples at 10 mA (`quiescent --samples 30`; signoff's row figure in lines 4 to 6, and in lines 0 to 3 computed from the 30 samples' printed values with the sample σ), the undershoot is `load_step --corner ss_hot --at vdd=1.6`, and D is the mirror's row at ff_hot 10 µA and ss_cold 10 µA (`abl_ratio`, 30 samples, schematic mirror alone until line 5).
 
 | # | change | efficiency, ff_hot | D, ff_hot / ss_cold at 10 µA | undershoot, ss_hot | netlists | kept |
 |---|---|---|---|---|---|---|
-| 0 | as before | 96.88 % | 1.420 / 0.517 | 135.6 mV | extracted array | |
+| 0 | as before | 96.87 % | 1.420 / 0.517 | 135.6 mV | extracted array | |
 | 1 | M8 4 × 7/1, M8' 40 units, M6, M7 and M9 at L = 1 with twice the width | 96.974 % | 1.132 / 0.817 | 157.2 mV (38 M8' units) | extracted array, schematic blocks | no |
 | 2 | M8 7/0.7, M8' 70/0.7, NMOS as line 1 | 96.975 % | 1.187 / 0.724 | 145.4 mV, of which the PMOS alone 143.2 mV and the NMOS alone 138.3 mV | same | no |
 | 3 | M8 2 × 1.25/1, M8' 18 units (D = 0.9), NMOS as line 1 | 97.136 % | 1.062 / 0.656 | 146.0 mV | same | no |
@@ -264,37 +318,43 @@ D = 0.9 also lowers the tail at light load, and the loop at 10 mA. On the final 
 
 ## Corner crossings
 
-`make crossings` runs every row outside CI at six crossings of the corners in a temporary configuration under build/, on the extracted array: ss_cold at 1.95 V, ff_hot at 1.6 V, and ss at both temperatures with low resistors and capacitors against ff at both temperatures with high ones. The generated table is doc/crossings.md, from commit 7022cff's netlists (the same as the sign-off run's, with ponar_slew in place). The review of the first landing ran the same crossings on the landed schematic and read 1.23592 V for the mismatch row at ff_hot with high passives, and 50.9° of zero-load phase margin there. After failures 9 to 13 every row of the specification is met at every crossing, and no block stops working there.
+`make crossings` runs every row outside CI at six crossings of the corners in temporary configurations under build/: ss_cold at 1.95 V, ff_hot at 1.6 V, and ss at both temperatures with low resistors and capacitors against ff at both temperatures with high ones. The generated table is doc/crossings.md, from commit 519087e's netlists, with the pass array, the amplifier and the mirror extracted. It also runs the amplifier's and the mirror's own rows at each crossing, each block held at the operating point that scripts/block_oppoints.py takes from the regulator's schematics at that crossing. The review of the first landing ran the same crossings on the landed schematic and read 1.23592 V for the mismatch row at ff_hot with high passives, and 50.9° of zero-load phase margin there. After failures 9 to 13 every row of the specification is met at every crossing, and no block stops working there.
 
-| row | worst at a crossing | crossing |
-|---|---|---|
-| function | 0.640 % | ss_cold_1v95 |
-| phase_margin | 53.2° | ss_cold_1v95, 0 mA |
-| gain_margin | 16.6 dB | ff_cold_rc_high, 0.1 mA |
-| undershoot | 137.4 mV | ss_hot_rc_low |
-| vout_accuracy | 1.2039 V | ff_hot_rc_high, 1.95 V |
-| vout_mismatch | 1.1746 to 1.2293 V | ff_hot_rc_high, 1.95 V |
-| dropout | 128.2 mV | ss_cold_rc_low |
-| psr | 21.9 dB | ff_hot_rc_high |
-| efficiency | 97.185 % | ff_hot_rc_high |
-| startup_settle | 13.4 µs | ss_cold_1v95, 10 mA |
-| startup_overshoot | 1.2924 V | ss_hot_rc_low, 0 mA |
-| startup_adaptive | 0.758 | ss_cold_rc_low |
-| model_agreement | 3.72° | ss_cold_rc_low, 1 mA |
-| enable_off | 24.8 mV | ff_hot_rc_high, 0.1 mA |
-| step_zero_dip | 799.3 mV (missed) | ss_hot_rc_low |
-| step_zero_small_dip | 283.2 mV (missed) | ss_hot_rc_low |
-| release_peak | 1.456 V (missed) | ss_hot_rc_low |
-| step_ringing | 6.68 mV (missed) | ff_hot_rc_high, 1 mA |
-| line_step | 151.9 mV (missed) | ss_cold_rc_low, zero load |
-| line_step_settle | 4.03 µs | ff_cold_rc_high, zero load |
-| slew_idle_na | 7.18 nA | ff_hot_rc_high, zero load, 3σ of 30 samples |
+| row | worst at a crossing | crossing | before the blocks were drawn |
+|---|---|---|---|
+| function | 0.643 % | ss_cold_1v95 | 0.640 % |
+| phase_margin | 51.5° | ss_cold_1v95, 0 mA | 53.2° |
+| gain_margin | 16.7 dB | ss_hot_rc_low, 0.1 mA | 16.6 dB |
+| undershoot | 149.95 mV | ss_hot_rc_low | 137.4 mV |
+| vout_accuracy | 1.2039 V | ff_hot_rc_high, 1.95 V | 1.2039 V |
+| vout_mismatch | 1.1770 to 1.2265 V | ff_hot_rc_high, 1.95 V | 1.1746 to 1.2293 V |
+| dropout | 128.3 mV | ss_cold_rc_low | 128.2 mV |
+| psr | 21.0 dB | ff_hot_rc_high | 21.9 dB |
+| efficiency | 97.377 % | ff_hot_rc_high | 97.185 % |
+| efficiency_mismatch | 97.197 % | ss_cold_1v95, 3σ of 30 samples | no row |
+| startup_settle | 13.4 µs | ss_cold_1v95, 10 mA | 13.4 µs |
+| startup_overshoot | 1.2954 V | ss_hot_rc_low, 0 mA | 1.2924 V |
+| startup_adaptive | 0.761 | ss_cold_rc_low | 0.758 |
+| model_agreement | 4.29° | ss_cold_rc_low, 1 mA | 3.72° |
+| routh_hurwitz | 0 | every crossing | 0 |
+| enable_off | 24.8 mV | ff_hot_rc_high, 0.1 mA | 24.8 mV |
+| step_zero_dip | 799.9 mV (missed) | ss_hot_rc_low | 799.3 mV |
+| step_zero_small_dip | 284.3 mV (missed) | ss_hot_rc_low | 283.2 mV |
+| release_peak | 1.460 V (missed) | ss_hot_rc_low | 1.456 V |
+| step_ringing | 5.54 mV (missed) | ff_hot_rc_high, 1 mA | 6.68 mV |
+| line_step | 153.9 mV (missed) | ss_cold_rc_low, zero load | 151.9 mV |
+| line_step_settle | 4.03 µs | ff_cold_rc_high, zero load | 4.03 µs |
+| slew_idle_na | 6.95 nA | ff_hot_rc_high, zero load, 3σ of 30 samples | 7.18 nA |
+| ota_offset (amplifier alone) | −5.13 to 5.41 mV | upper end at ss_cold_rc_low, zero load, 3σ of 30 samples | no row |
+| abl_ratio (mirror alone) | 0.607 to 1.153 | ss_cold_rc_low and ff_cold_rc_high, 10 µA, 3σ of 30 samples | no row |
 
-Two rows needed a second run. The routh_hurwitz row read no value at ss_hot_rc_low, because the model bench's ngspice grew to 4 GB and was killed by the kernel's memory guard while the datasheet runs shared the machine. Every AC plot of the bench kept all of its vectors, and the bench now destroys them after each test (0.45 GB at most, `signoff sim signoff/ponar.toml model --corner ss_hot`). The crossing was then run again with the fix (`signoff sim build/crossings/ponar_crossings.toml model --corner ss_hot_rc_low`): rh_failures 0, the largest resistor-load adaptive-loop gain 0.429, and pm_error_deg 3.21° at 1 mA. The line-step rows were not measured in the first run because scripts/crossings.py dropped every row's `reason`, and theirs says why their bench ignores the corner's input. The script now keeps a reason where the row lists no corners, and the rows were run on their own (`signoff sim build/crossings/ponar_crossings.toml line_step`), so doc/crossings.md still shows them as not measured and the table above gives their figures.
+The undershoot row holds at every crossing, but at ss_hot with low passives it has 0.05 mV left, against 2.1 mV at the sign-off corner ss_hot, which differs from it only in its high resistors and capacitors. The mirror alone reads the same at a crossing as at the sign-off corner of its process and temperature, because the passives do not reach it and its operating point barely moves.
 
-One row that holds at every sign-off corner is missed at a crossing. step_ringing reads 6.68 mV at ff_hot with high passives and 1 mA, against 2.8 mV at ff_hot: the 1 mA step from zero load leaves a slow tail after the dip side's pull-down. It is listed here and not mended. The start-up peak rises from 1.2835 V at the crossings before the path to 1.2924 V, and enable_off from 18.2 to 24.8 mV (ff_hot_rc_high, 0.1 mA), both within their rows. The enable figure also rose at the sign-off corner ff_hot (13.2 to 17.3 mV); its cause in the path was not traced.
+One row that holds at every sign-off corner is missed at a crossing. step_ringing reads 5.54 mV at ff_hot with high passives and 1 mA, against 2.6 mV at ff_hot: the 1 mA step from zero load leaves a slow tail after the dip side's pull-down. It is listed here and not mended. enable_off rose from 18.2 to 24.8 mV at ff_hot_rc_high and 0.1 mA when the slew path came in, and from 13.2 to 17.3 mV at ff_hot; its cause in the path was not traced.
 
-The sense-ratio row belongs to the drawn array's own configuration, so it was run at the same six crossings by hand before the path was added, in a temporary copy of signoff/ponar_pass.toml under build/ with the crossings as its corners (`signoff run build/crossings/ponar_pass_crossings.toml --only spec`). signoff refuses that configuration's corner set, which has no typical corner, but it ran the row: B from 97.78 (ff_hot at 1.6 V, 1 mA) to 103.34 (ff_cold with high passives, 10 mA), all within 95 to 105. The path does not touch the array, and that run was not repeated.
+Two runs of the earlier crossings needed a second pass. The routh_hurwitz row read no value at ss_hot_rc_low, because the model bench's ngspice grew to 4 GB and was killed by the kernel's memory guard while the datasheet runs shared the machine. The bench now destroys its AC plots after each test (0.45 GB at most), and the crossing read rh_failures 0 when run again. The line-step rows were not measured in that run, because scripts/crossings.py dropped every row's `reason`. The script now keeps a reason where the row lists no corners, and this run measured them.
+
+The sense-ratio row belongs to the drawn array's own configuration, so it was run at the same six crossings by hand before the path was added, in a temporary copy of signoff/ponar_pass.toml under build/ with the crossings as its corners (`signoff run build/crossings/ponar_pass_crossings.toml --only spec`). signoff refuses that configuration's corner set, which has no typical corner, but it ran the row: B from 97.78 (ff_hot at 1.6 V, 1 mA) to 103.34 (ff_cold with high passives, 10 mA), all within 95 to 105. Neither the path nor the newly drawn blocks touch the array, and that run was not repeated.
 
 ## Loop model
 
@@ -345,15 +405,17 @@ Without SIGNOFF_ILOAD the bench extracts the parameters at 0, 0.1, 0.5 and 1 to 
 | ff_cold | 0.070 | 0.254 | 0 |
 | ff_hot | 0.146 | 0.726 (11 mA) | 0 |
 
-K stays positive everywhere, between 1.03 and 1.17 with the sink. The plan's gmp/(2BD·gm3) does not describe this amplifier. M8' returns the sense current to the common tail, so a change of it reaches the gate only through the difference between the two halves of the current-mirror OTA, and with a current sink the pass current, and with it the sense current, can move at DC only by the divider's share and through the sense ratio's dependence on the output. With the resistor the output, and so the pass current, follows the gate, and the gain rises to 0.72 at ss_cold and 2 mA, where ro3 is still high, and 0.73 at ff_hot and 11 mA. That leaves a margin of about 10 % to 0.8. The model bench was also run at two supply crossings (`signoff sim signoff/ponar.toml model --corner ff_hot --at vdd=1.6`, and ss_cold at 1.95 V): the largest resistor-load gains were 0.62 and 0.33, no point failed, and pm_error_deg was 3.00° and 1.53° at most. The four crossings with swapped passives were not run for the model bench.
+The table is from the runs before the amplifier and mirror were drawn. With both drawn and D = 0.9 (`.ci/run` at commit c20717c) the largest gains read 0.067, 0.095, 0.070, 0.070 and 0.126 with the sink and 0.333, 0.737, 0.405, 0.246 and 0.576 with the resistor (tt, ss_cold, ss_hot, ff_cold, ff_hot), and no point fails.
+
+K stays positive everywhere, between 1.03 and 1.17 with the sink. The plan's gmp/(2BD·gm3) does not describe this amplifier. M8' returns the sense current to the common tail, so a change of it reaches the gate only through the difference between the two halves of the current-mirror OTA, and with a current sink the pass current, and with it the sense current, can move at DC only by the divider's share and through the sense ratio's dependence on the output. With the resistor the output, and so the pass current, follows the gate, and the gain rises to 0.72 at ss_cold and 2 mA, where ro3 is still high, and 0.73 at ff_hot and 11 mA. That left a margin of about 10 % to 0.8, and 8 % with the drawn blocks (0.737 at ss_cold). The model bench was also run at two supply crossings (`signoff sim signoff/ponar.toml model --corner ff_hot --at vdd=1.6`, and ss_cold at 1.95 V): the largest resistor-load gains were 0.62 and 0.33, no point failed, and pm_error_deg was 3.00° and 1.53° at most. The four crossings with swapped passives were not run for the model bench.
 
 The planted fault tests/faults/abl_mirror_decade.patch draws M8' ten times too large. Its first form, on the schematic M8' of that time, read an adaptive-loop gain with the resistor of 2.8 (ff_cold) to 13.4 (tt), with 8 to 11 failing points a corner (`signoff run signoff/ponar.toml --only faults`). At ss_cold the amplifier's output resistance with the adaptive loop open came out negative, and the bench stopped with an error there. signoff does not count a run that gives no value as the fault being caught, so the bench now counts such a point as a failing point with its reason, and keeps going. Once the mirror was drawn and extracted in every bench, a patch of the schematic alone no longer reached the simulation, so the fault now sets 180 units of M8' in the schematic and in the layout script alike (its build is `make layout`). The mirror with 180 units still matches its schematic in LVS. In a scratch copy with the patch, `signoff sim signoff/ponar.toml model --corner tt` read a largest resistor-load gain of 10.58 and 10 failing points. The long PMOS row breaks two ring-corner rules (li.5, licon.7) in that copy, which the fault does not need.
 
 ## Open points
 
-No row of the specification that the transistors carry is missed, on the extracted array or at the crossings. These points are known and no row judges them:
+No row of the specification that the transistors carry is missed, with the three drawn blocks extracted, at the sign-off corners or at the crossings. These points are known:
 
-- The steps from zero load and the zero-load line step miss the slew-enhancement path's own rows (Slew-enhancement path above). The 0 to 10 mA step from zero load also overshoots once the gate has caught up, within about 100 ns of the dip: 1.483 V at ss_hot and 1.402 V at tt with the path, against 1.386 V and 1.355 V without it (1.6 V; copies of benches/step_zero.sp with a maximum taken from 3 to 5 µs, run through signoff/ponar.toml and through the phase-margin script's copy without the path). The datasheet's plot at tt and 1.8 V shows 1.53 V. No row judges this peak, which exceeds the 1.32 V of the release and start-up rows, so the path makes this figure worse while it improves the dip. The 0 to 1 mA step of the function bench, which no row judges, dips with the path in place as well.
+- The steps from zero load and the zero-load line step miss the slew-enhancement path's own rows (Slew-enhancement path above). The 0 to 10 mA step from zero load also overshoots once the gate has caught up, within about 100 ns of the dip: 1.483 V at ss_hot and 1.402 V at tt with the path, against 1.386 V and 1.355 V without it (1.6 V; copies of benches/step_zero.sp with a maximum taken from 3 to 5 µs, run through signoff/ponar.toml and through the phase-margin script's copy without the path). With the amplifier and mirror drawn and D = 0.9 the same copy reads 1.423 V at ss_hot and 1.355 V at tt with the path; the run without the path was not repeated. The datasheet's plot at tt and 1.8 V showed 1.53 V before the amplifier and mirror were drawn. No row judges this peak, which exceeds the 1.32 V of the release and start-up rows, so the path makes this figure worse while it improves the dip. The 0 to 1 mA step of the function bench, which no row judges, dips with the path in place as well.
 - The output noise is 1.1 to 1.3 µV/√Hz at 1 kHz, and about half of its power is the flicker noise of the OTA's output mirrors M3 and M3' (`.noise` estimate, tt, `make datasheet`). No row judges it, and the clock and data recovery domain's own budget for it is not known here.
 - The efficiency over mismatch is now a row (efficiency_mismatch, Efficiency over mismatch above), met at every corner with about 0.18 % of margin at ff_hot and ff_cold. Its largest part is B's spread from M4's 2.2 µm² of gate, 6 µA of input current (σ), which only a redrawn array could narrow.
 - The undershoot at ss_hot has about 2 mV left to its 150 mV limit with D = 0.9 and the drawn blocks (147.9 mV, `signoff sim signoff/ponar.toml load_step --corner ss_hot --at vdd=1.6`). It was 135.6 mV before the blocks were drawn and D lowered.
@@ -379,7 +441,7 @@ Line 1 left most of M7's error in place and raised M9's current from 4.6 to 5.07
 
 ## Stretch rows
 
-The stretch rows gate nothing and are printed by every sign-off run. They now read 135.6 mV and 21.6 dB at ss_hot (extracted array, `.ci/run` at commit fd58d30; 132.5 mV before failure 17, 135.0 mV before failure 18 and the slew-enhancement path). The path trips only after 40 to 80 mV at the pair and answers too late to shorten the 1 to 10 mA step. The attempts so far:
+The stretch rows gate nothing and are printed by every sign-off run. They now read 147.9 mV and 20.9 dB at ss_hot (three drawn blocks extracted, `.ci/run` at commit c20717c). Before the amplifier and mirror were drawn they read 135.6 mV and 21.6 dB (`.ci/run` at commit fd58d30; 132.5 mV before failure 17, 135.0 mV before failure 18 and the slew-enhancement path). The extracted amplifier added about 3 mV of undershoot, and the mirror's lower D and longer M8 about 9 mV (Efficiency over mismatch). The path trips only after 40 to 80 mV at the pair and answers too late to shorten the 1 to 10 mA step. The attempts so far:
 
 | row | attempt | figure | run |
 |---|---|---|---|
@@ -391,3 +453,4 @@ The stretch rows gate nothing and are printed by every sign-off run. They now re
 | | b = 1 | 91.6 mV, but GM 4.5 dB at ff_cold 1 mA | first plain load-step deck at ss_hot, loop bench at ff_cold |
 | | CM 3 pF, tail 12 µA, 5 µm units (sweep point 16) | 119.8 mV | `make sweep`, first netlists |
 | | slew-enhancement path (ponar_slew) | 135.6 mV at ss_hot | `.ci/run` at commit fd58d30 |
+| | amplifier and mirror drawn, D = 0.9 with M8 at L = 1 | 147.9 mV at ss_hot | `.ci/run` at commit c20717c |
