@@ -60,7 +60,7 @@ crossings: layout model
 slew_margin: layout model
 	$(PYTHON) scripts/slew_margin.py
 
-# datasheet plots and generated tables in doc/, about 10 minutes on 3 cores. The results table
+# datasheet plots and generated tables in doc/, about 25 minutes on 3 cores. The results table
 # is read from the last signoff run of each configuration, so make signoff comes first.
 datasheet: layout model
 	$(PYTHON) scripts/datasheet.py

@@ -105,12 +105,12 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `make layout` | draws the pass array, the error amplifier and the adaptive-bias mirror into build/gds/ |
 | `make model` | compiles the Verilog-A loop into build/model/ponar.osdi |
 | `make check` | the project's tests, the layout, then `signoff run` on every configuration in signoff/, then signoff/pending |
-| `make crossings` | every row at six corner crossings in temporary configurations, the drawn blocks' own rows included, written to doc/crossings.md |
+| `make crossings` | every row at six corner crossings in temporary configurations, the drawn blocks' own rows included, written to doc/crossings.md, about 25 minutes on 8 cores |
 | `python3 scripts/block_oppoints.py` | writes the regulator's operating point at each corner into the corner params of signoff/ponar_ota.toml and signoff/ponar_abl.toml, after a change that moves the gate, the tail or ref_half |
 | `make devices` | the device sheet at the five corners, written to doc/device_sheet.md |
 | `make sweep` | the compensation sweep of doc/compensation_sweep.md, a few minutes |
 | `make slew_margin` | the phase margin with and without the slew-enhancement path at every corner and load, written to doc/slew_margin.md, under a minute on 8 cores |
-| `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 10 minutes; run `make signoff` first, because the results table is read from its reports |
+| `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 25 minutes on 3 cores; run `make signoff` first, because the results table is read from its reports |
 
 One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 27 min 56 s on 8 cores at commit c20717c, with 137.2 CPU-minutes of user time; the regulator's rows took 870 s of it and its three planted faults 748 s.
 
