@@ -11,7 +11,8 @@ venable en 0 {vdd-0.2}
 ibias ibias 0 2u
 xmb0 ibias ibias vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 
-* sense current in, tail and nulling output held where the regulator holds them
+* sense current in, tail held where the regulator holds it
+* M9's drain sits at 0.5 V, which D does not see.
 isense vin sense {isense}
 vtail tail 0 {vtail}
 vnull i9 0 0.5
