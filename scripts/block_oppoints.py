@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from simfiles import SimFileError, parse_summary
+from simfiles import SimFileError, parse_summary, with_benches
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = Path("signoff/ponar.toml")
@@ -71,8 +71,8 @@ def rewrite(path, lines_by_corner):
 
 def with_bench(text, source):
     """A configuration's text with the operating-point bench added."""
-    header = f"# written by scripts/block_oppoints.py: {source} with the operating-point bench\n"
-    return f'{header}{text.rstrip()}\n\n[[bench]]\nname = "{BENCH}"\ndeck = "{DECK}"\n'
+    header = f"written by scripts/block_oppoints.py: {source} with the operating-point bench"
+    return with_benches(text, header, [{"name": BENCH, "deck": DECK}])
 
 
 def operating_points(config, corners, runs):

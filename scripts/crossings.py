@@ -9,14 +9,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import block_oppoints  # noqa: E402
+from simfiles import drawn_cells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = Path("signoff/ponar.toml")
 LIMITS = Path("signoff/ponar.limits.toml")
 CONFIG = Path("build/crossings/ponar_crossings.toml")
-TABLE_FROM_RUN = Path("build/signoff/ponar_crossings/spec/table.md")
 TABLE = Path("doc/crossings.md")
-COMMAND = ["signoff", "run", str(CONFIG), "--only", "spec", "-j", str(os.cpu_count() or 1)]
+JOBS = str(os.cpu_count() or 1)
 
 # slow and cold at the high input, fast and hot at the low input, then passives against transistors
 CROSSINGS = [
@@ -129,6 +129,19 @@ def crossing_name(path):
     return f"{path.stem}_crossings"
 
 
+def spec_command(config):
+    return ["signoff", "run", str(config), "--only", "spec", "-j", JOBS]
+
+
+def table_of(config):
+    """signoff's table of a run of config, named after the configuration file."""
+    return Path("build/signoff") / Path(config).stem / "spec" / "table.md"
+
+
+COMMAND = spec_command(CONFIG)
+TABLE_FROM_RUN = table_of(CONFIG)
+
+
 # document
 
 def netlist_text(config):
@@ -136,7 +149,7 @@ def netlist_text(config):
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
         raise CrossingError(f"git rev-parse failed: {result.stderr.strip()}")
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    drawn = drawn_cells(config)
     text = f"the netlists of {PROJECT} at commit {result.stdout.strip()}"
     if drawn:
         text += f" ({', '.join(drawn)} extracted from its layout, the other blocks from their schematics)"
@@ -185,6 +198,26 @@ def write_table(table, left_out, netlists, path=TABLE, blocks=()):
 
 # run
 
+def run_spec(config):
+    """(exit code, signoff's table) of the spec rows of config at its corners.
+
+    Exit 1 is a verdict with missed rows, still worth a table.
+    """
+    command = spec_command(config)
+    table = ROOT / table_of(config)
+    table.unlink(missing_ok=True)
+    print(" ".join(command), flush=True)
+    run = subprocess.run(command, cwd=ROOT)
+    if run.returncode not in (0, 1):
+        raise CrossingError(f"{' '.join(command)} ended with exit {run.returncode}")
+    if not table.is_file():
+        raise CrossingError(f"{table_of(config)} was not written")
+    text = table.read_text()
+    if not text.strip():
+        raise CrossingError(f"{table_of(config)} is empty")
+    return run.returncode, text
+
+
 def main():
     project = tomllib.loads((ROOT / PROJECT).read_text())
     limits = tomllib.loads((ROOT / LIMITS).read_text())
@@ -196,40 +229,21 @@ def main():
 
     (ROOT / CONFIG).parent.mkdir(parents=True, exist_ok=True)
     (ROOT / CONFIG).write_text(to_toml(config))
-    (ROOT / TABLE_FROM_RUN).unlink(missing_ok=True)
     netlists = netlist_text(config)
-
-    # exit 1 is a verdict with missed rows, still worth a table
-    print(" ".join(COMMAND), flush=True)
-    run = subprocess.run(COMMAND, cwd=ROOT)
-    if run.returncode not in (0, 1):
-        raise CrossingError(f"signoff ended with exit {run.returncode}")
-    if not (ROOT / TABLE_FROM_RUN).is_file():
-        raise CrossingError(f"{TABLE_FROM_RUN} was not written")
-    table = (ROOT / TABLE_FROM_RUN).read_text()
-    if not table.strip():
-        raise CrossingError(f"{TABLE_FROM_RUN} is empty")
+    returncode, table = run_spec(CONFIG)
 
     blocks = []
     (ROOT / OPPOINT_CONFIG).write_text(block_oppoints.with_bench((ROOT / CONFIG).read_text(), CONFIG))
     params = block_oppoints.operating_points(OPPOINT_CONFIG, [corner["name"] for corner in CROSSINGS], OPPOINT_RUNS)
     for path in BLOCKS:
-        name = crossing_name(path)
-        block_path = CONFIG.parent / f"{name}.toml"
+        block_path = CONFIG.parent / f"{crossing_name(path)}.toml"
         block = tomllib.loads((ROOT / path).read_text())
         (ROOT / block_path).write_text(to_toml(block_config(block, params[str(path)]), source=path))
-        block_command = ["signoff", "run", str(block_path), "--only", "spec", "-j", COMMAND[-1]]
-        block_table = ROOT / "build" / "signoff" / name / "spec" / "table.md"
-        block_table.unlink(missing_ok=True)
-        print(" ".join(block_command), flush=True)
-        result = subprocess.run(block_command, cwd=ROOT)
-        if result.returncode not in (0, 1) or not block_table.is_file():
-            raise CrossingError(f"{' '.join(block_command)} ended with exit {result.returncode} and no table")
-        blocks.append((path.stem, block_table.read_text()))
+        blocks.append((path.stem, run_spec(block_path)[1]))
 
     write_table(table, left_out, netlists, ROOT / TABLE, blocks)
     print(f"wrote {TABLE}")
-    return run.returncode
+    return returncode
 
 
 if __name__ == "__main__":

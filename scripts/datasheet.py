@@ -22,7 +22,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from loopgain import ProbeError, margins, read_loop  # noqa: E402
-from simfiles import SimFileError, parse_summary, read_wrdata, spice_number  # noqa: E402
+from simfiles import SimFileError, parse_summary, read_wrdata, spice_number, with_benches  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PROJECT = Path("signoff/ponar.toml")
@@ -400,12 +400,11 @@ def commit_text():
 
 def write_config():
     """The project's configuration with the datasheet benches added, under build/."""
-    text = (ROOT / PROJECT).read_text()
-    lines = [f"# written by scripts/datasheet.py: {PROJECT} with the datasheet benches", text.rstrip(), ""]
-    for name, deck in NEW_BENCHES.items():
-        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck}"', ""]
+    benches = [{"name": name, "deck": deck} for name, deck in NEW_BENCHES.items()]
+    text = with_benches((ROOT / PROJECT).read_text(), f"written by scripts/datasheet.py: {PROJECT} with the datasheet benches",
+                        benches)
     (ROOT / CONFIG).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / CONFIG).write_text("\n".join(lines))
+    (ROOT / CONFIG).write_text(text)
 
 
 def corners_of_limits():

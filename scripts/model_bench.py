@@ -403,14 +403,19 @@ wrdata loop_current.txt iprobe2
 """
 
 
-def transistor_deck(header, netlist, load):
-    """The loop bench's own deck, on the netlists of this corner."""
-    text = LOOP_DECK.read_text()
+def deck_on_netlists(deck, includes, load):
+    """A bench deck with its include of ip/ponar.spice replaced by includes, at iload = load (text)."""
+    text = deck.read_text()
     include = ".include ../ip/ponar.spice"
     if text.count(include) != 1 or len(re.findall(r"^\.param iload=", text, re.MULTILINE)) != 1:
-        raise ModelError("benches/loop.sp no longer has its include and iload lines")
-    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {CORE}")
-    return re.sub(r"^\.param iload=.*$", f".param iload={load:g}", text, flags=re.MULTILINE)
+        raise ModelError(f"{deck.relative_to(ROOT)} no longer has its include and iload lines")
+    text = text.replace(include, "\n".join(f".include {path}" for path in includes))
+    return re.sub(r"^\.param iload=.*$", f".param iload={load}", text, flags=re.MULTILINE)
+
+
+def transistor_deck(header, netlist, load):
+    """The loop bench's own deck, on the netlists of this corner."""
+    return deck_on_netlists(LOOP_DECK, [header, netlist, CORE], f"{load:g}")
 
 
 def phase_margin(folder):
@@ -502,13 +507,19 @@ def print_figures(figures):
     print(f"beta_dc={figures['rf2'] / (figures['rf1'] + figures['rf2']):.5g}")
 
 
-def main():
+def signoff_files():
+    """(run folder, header, netlist) that signoff gives a command bench, the last two checked."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     for path in (header, netlist):
         if not path.is_file():
             raise ModelError(f"{path} is missing")
+    return folder, header, netlist
+
+
+def main():
+    folder, header, netlist = signoff_files()
     load = os.environ.get("SIGNOFF_ILOAD")
 
     if load:

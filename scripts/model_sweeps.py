@@ -17,7 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
 from model_bench import ModelError  # noqa: E402
-from simfiles import SimFileError, parse_summary, read_wrdata  # noqa: E402
+from simfiles import SimFileError, drawn_cells, parse_summary, read_wrdata, with_benches  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "ponar.toml"
@@ -176,13 +176,11 @@ def integrate_load(loads, impedances, start):
 # the datasheet part, outside signoff
 
 def write_config(folder):
-    bench = ('[[bench]]\n'
-             f'name = "{BENCH}"\n'
-             'command = "python3 scripts/model_sweeps.py"\n'
-             'cell = ["ponar_pass", "ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider", "ponar_slew"]\n')
+    bench = {"name": BENCH, "command": "python3 scripts/model_sweeps.py",
+             "cell": ["ponar_pass", "ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider", "ponar_slew"]}
     config = folder / "model_sweeps.toml"
-    config.write_text(f"# written by scripts/model_sweeps.py: {CONFIG.relative_to(ROOT)} with its bench\n"
-                      f"{CONFIG.read_text().rstrip()}\n\n{bench}")
+    config.write_text(with_benches(CONFIG.read_text(), f"written by scripts/model_sweeps.py: {CONFIG.relative_to(ROOT)} "
+                                   "with its bench", [bench]))
     return config
 
 
@@ -271,8 +269,7 @@ def finish(plt, figure, axis, labels, title, name):
 
 def drawn_blocks():
     """The blocks that signoff/ponar.toml takes from their layouts."""
-    cells = tomllib.loads(CONFIG.read_text()).get("cell", [])
-    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    drawn = drawn_cells(tomllib.loads(CONFIG.read_text()))
     if not drawn:
         raise ModelError(f"{CONFIG.relative_to(ROOT)} extracts no drawn block")
     return drawn

@@ -1,5 +1,6 @@
-"""Readers for ngspice wrdata files and for the result lines that signoff sim prints."""
+"""Readers for ngspice wrdata files and for the result lines that signoff sim prints, and the configuration text that the scripts write."""
 
+import json
 import math
 import re
 from collections.abc import Mapping
@@ -172,3 +173,18 @@ def _condition_words(at):
     if isinstance(at, Mapping):
         return {f"{key}={value}" for key, value in at.items()}
     return {str(word) for word in at}
+
+
+# configurations
+
+def drawn_cells(config):
+    """Blocks that a parsed configuration takes from their layouts."""
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
+def with_benches(text, header, benches):
+    """A configuration's text under a comment line, with [[bench]] tables of strings and string lists added."""
+    lines = [f"# {header}", text.rstrip()]
+    for bench in benches:
+        lines += ["", "[[bench]]"] + [f"{key} = {json.dumps(value)}" for key, value in bench.items()]
+    return "\n".join(lines) + "\n"

@@ -7,13 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import startup  # noqa: E402
-from model_bench import ModelError, probed_core, run_ngspice  # noqa: E402
+from model_bench import ModelError, deck_on_netlists, probed_core, run_ngspice, signoff_files  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "startup.sp"
 CORE = ROOT / "ip" / "ponar_core.spice"
 TOP = ROOT / "ip" / "ponar.spice"
-INCLUDE = ".include ../ip/ponar.spice"
 
 # the mirror's tail pin on a net of its own, joined to the amplifier's through vadaptive
 BREAKS = (("xabl", "tail", "tail_abl"),)
@@ -33,30 +32,17 @@ def probed_top(text):
     return "\n".join(body) + "\n"
 
 
-def deck(header, netlist, core, top, load):
-    text = DECK.read_text()
-    if text.count(INCLUDE) != 1 or len(re.findall(r"^\.param iload=", text, re.MULTILINE)) != 1:
-        raise ModelError("benches/startup.sp no longer has its include and iload lines")
-    text = text.replace(INCLUDE, f".include {header}\n.include {netlist}\n.include {core}\n.include {top}")
-    return re.sub(r"^\.param iload=.*$", f".param iload={load}", text, flags=re.MULTILINE)
-
-
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder, header, netlist = signoff_files()
     load = os.environ.get("SIGNOFF_ILOAD")
     if not load:
         raise ModelError("SIGNOFF_ILOAD is not set: the start-up rows give the load")
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ModelError(f"{path} is missing")
 
     core = folder / "ponar_core_probed.spice"
     core.write_text(probed_core(CORE.read_text(), BREAKS, PORTS))
     top = folder / "ponar_probed.spice"
     top.write_text(probed_top(TOP.read_text()))
-    text = run_ngspice(deck(header, netlist, core, top, load), folder, "startup")
+    text = run_ngspice(deck_on_netlists(DECK, [header, netlist, core, top], load), folder, "startup")
     ratio = re.findall(r"^iab_ratio\s*=\s*(\S+)", text, re.MULTILINE)
     if len(ratio) != 1:
         raise ModelError(f"startup.log holds {len(ratio)} iab_ratio lines")

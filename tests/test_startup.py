@@ -123,8 +123,9 @@ def test_probed_core_splits_the_mirror_tail_alone():
     assert lines[".subckt"][-2:] == ["tail", "tail_abl"]
 
 
-def test_deck_takes_the_row_load(tmp_path):
+def test_deck_takes_the_row_load():
     import startup_bench
-    text = startup_bench.deck("h.spice", "n.spice", "c.spice", "t.spice", "10m")
+    from model_bench import deck_on_netlists
+    text = deck_on_netlists(startup_bench.DECK, ["h.spice", "n.spice", "c.spice", "t.spice"], "10m")
     assert ".include h.spice\n.include n.spice\n.include c.spice\n.include t.spice" in text
     assert ".param iload=10m" in text and "../ip/ponar.spice" not in text
