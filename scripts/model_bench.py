@@ -27,6 +27,16 @@ BREAKS = (
     ("xpass", "sense", "sense_p"),
 )
 EXTRA_PORTS = ("gate", "gate_o", "gate_p", "gate_n", "sense", "sense_p")
+INNER_PORTS = ("tail", "ref_half")
+
+# nets between the blocks, held at each point's closed-loop solution for the sweep's AC runs
+# The nuller's bias nets i9 and casc stay free. Held, they moved its zero-load figures (R'M by
+# 23 % at ss_hot), although the operating point was the same to ten digits. The agreement runs
+# hold nothing, so the figures that they print are the stepped solves' own.
+HELD_NETS = ("gate", "vout", "sense", "tail", "ref_half", "fb_div")
+HOLD_OPEN_OHM = 1e15
+HOLD_SHUT_OHM = 1e-3
+HOLD_HENRY = 1e14
 
 # load points of the Routh-Hurwitz sweep, A
 SWEEP_LOADS = (0, 1e-4, 5e-4, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3, 7e-3, 8e-3, 9e-3, 10e-3, 11e-3)
@@ -74,7 +84,7 @@ class SignError(ModelError):
 
 # netlists
 
-def probed_core(text, breaks=BREAKS, ports=EXTRA_PORTS):
+def probed_core(text, breaks=BREAKS, ports=EXTRA_PORTS + INNER_PORTS):
     """ponar_core as ponar_core_probed, with the nets of breaks split and brought out as ports."""
     lines = text.splitlines()
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt ponar_core ")]
@@ -117,15 +127,19 @@ renable ensrc en 1k
 """
 
 
-def extraction_deck(header, netlist, core, points):
-    """Deck that runs every test of TESTS at each (kind, load) point and appends to one file a test."""
+def extraction_deck(header, netlist, core, points, hold=False):
+    """Deck that runs every test of TESTS at each (kind, load) point and appends to one file a test.
+
+    With hold, each point is solved once with the loop closed, and its AC runs hold HELD_NETS there.
+    """
+    held = HELD_NETS if hold else ()
     lines = [
         "* PONAR block figures at the regulator's operating point",
         f".include {header}",
         f".include {netlist}",
         f".include {core}",
         stimulus(),
-        "xdut vin vout 0 vref ibias en fb_div fb_amp " + " ".join(EXTRA_PORTS) + " ponar_core_probed",
+        "xdut vin vout 0 vref ibias en fb_div fb_amp " + " ".join(EXTRA_PORTS + INNER_PORTS) + " ponar_core_probed",
         "",
         "* gate split: amplifier, pass device, nuller",
         "vgo gate_o gate 0",
@@ -142,6 +156,20 @@ def extraction_deck(header, netlist, core, points):
         "cmain fbx 0 1",
         "vfbt fb_amp fbx dc 0 ac 0",
         "ifbt 0 fb_div dc 0 ac 0",
+    ]
+    if held:
+        lines += [
+            "",
+            "* DC holds on the nets between the blocks",
+            "* Newton's method finds the closed loop only through gmin stepping, about a second a solve, and",
+            "* ngspice solves again before every ac. So each point is solved once, and the AC runs hold these",
+            "* nets at that solution, where each block converges directly on its own. The inductors keep the",
+            "* holds out of the AC network.",
+        ]
+    for net in held:
+        lines += [f"vhold_{net} hsrc_{net} 0 dc 0", f"lhold_{net} hsrc_{net} hmid_{net} {HOLD_HENRY:g}",
+                  f"rhold_{net} hmid_{net} {net} {HOLD_OPEN_OHM:g}"]
+    lines += [
         "",
         "* gate and vout: held or driven against vin and ground when their 1 F capacitor is in",
         "cgx vin gx 1e-18",
@@ -163,8 +191,15 @@ def extraction_deck(header, netlist, core, points):
     ]
     for kind, load in points:
         sink = load if kind == "sink" else 0.0
-        lines += [f"echo point {kind} {load:g}", f"alter iload dc = {sink:g}", f"alter rload = {load_resistance(kind, load):g}", "op",
-                  "print v(vout) v(gate) v(sense)"]
+        lines += [f"echo point {kind} {load:g}", f"alter iload dc = {sink:g}", f"alter rload = {load_resistance(kind, load):g}"]
+        lines += [f"alter rhold_{net} = {HOLD_OPEN_OHM:g}" for net in held]
+
+        # the closed loop's direct Newton try always fails, so the held sweep skips it there only
+        lines += ["option noopiter"] if held else []
+        lines += ["op", "print v(vout) v(gate) v(sense)"]
+        lines += ["option noopiter=0"] if held else []
+        for net in held:
+            lines += [f"let held_{net} = v({net})", f"alter vhold_{net} dc = held_{net}", f"alter rhold_{net} = {HOLD_SHUT_OHM:g}"]
         for test, (shorts, drives, names) in TESTS.items():
             for element in SHORTS:
                 lines.append(f"alter {element} = {1 if shorts.get(element) else 1e-18:g}")
@@ -426,8 +461,8 @@ def phase_margin(folder):
     return pm, crossover
 
 
-def extract(folder, header, netlist, points, signs_fail_points=False):
-    """Block figures at each (kind, load) point.
+def extract(folder, header, netlist, points, signs_fail_points=False, hold=False):
+    """Block figures at each (kind, load) point, with the sweep's holds where hold is set.
 
     With signs_fail_points, a point whose figures have the wrong sign gives its SignError in place
     of the figures, for the sweep to count, and every other point is still read.
@@ -437,7 +472,7 @@ def extract(folder, header, netlist, points, signs_fail_points=False):
     core.write_text(probed_core(CORE.read_text()))
     for test in TESTS:
         Path(folder, f"{test}.txt").unlink(missing_ok=True)
-    run_ngspice(extraction_deck(header, netlist, core, points), folder, "blocks")
+    run_ngspice(extraction_deck(header, netlist, core, points, hold), folder, "blocks")
     results = {test: read_blocks(folder / f"{test}.txt", names, len(points)) for test, (_, _, names) in TESTS.items()}
     figures = []
     for number, (kind, load) in enumerate(points):
@@ -534,7 +569,7 @@ def main():
         return
 
     points = sweep_points()
-    figures = extract(folder, header, netlist, points, signs_fail_points=True)
+    figures = extract(folder, header, netlist, points, signs_fail_points=True, hold=True)
     failures, notes = judge(points, figures)
     for note in notes:
         print(f"failing point: {note}", file=sys.stderr)

@@ -36,7 +36,8 @@ def test_probed_core_splits_each_net_once():
     text = model_bench.probed_core((ROOT / "ip" / "ponar_core.spice").read_text())
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")}
     assert lines[".subckt"][1] == "ponar_core_probed"
-    assert lines[".subckt"][-6:] == list(model_bench.EXTRA_PORTS)
+    ports = list(model_bench.EXTRA_PORTS + model_bench.INNER_PORTS)
+    assert lines[".subckt"][-len(ports):] == ports
     assert "gate_o" in lines["xota"] and "gate" not in lines["xota"][1:-1]
     assert "gate_p" in lines["xpass"] and "sense_p" in lines["xpass"]
     assert "gate_n" in lines["xnull"]
@@ -225,3 +226,19 @@ def test_read_blocks_refuses_a_short_count(tmp_path):
 def test_read_blocks_refuses_a_missing_file(tmp_path):
     with pytest.raises(model_bench.ModelError):
         model_bench.read_blocks(tmp_path / "none.txt", ["igo"], 1)
+
+
+def test_extraction_deck_holds_only_for_the_sweep():
+    points = [("sink", 0.0), ("resistor", 1e-3)]
+    plain = model_bench.extraction_deck("header.spice", "cells.spice", "core.spice", points)
+    held = model_bench.extraction_deck("header.spice", "cells.spice", "core.spice", points, hold=True)
+    assert "hold" not in plain and "noopiter" not in plain
+    for net in model_bench.HELD_NETS:
+        assert held.count(f"alter vhold_{net} dc = held_{net}") == len(points)
+        assert held.count(f"alter rhold_{net} = {model_bench.HOLD_OPEN_OHM:g}") == len(points)
+
+    # every point is solved with the holds open before they shut
+    body = held.split(".control")[1]
+    assert body.index(f"alter rhold_gate = {model_bench.HOLD_OPEN_OHM:g}") < body.index("option noopiter\n") < body.index(
+        "op\n") < body.index("option noopiter=0") < body.index(f"alter rhold_gate = {model_bench.HOLD_SHUT_OHM:g}") < body.index(
+        "ac dec")
