@@ -46,13 +46,16 @@ def parse_time(text):
 
 
 def sample_seconds(folder):
-    """Wall seconds of each sample run under folder, from its deck's and log's file times."""
+    """Wall seconds of each sample run under folder, from its command line's and log's file times.
+
+    The command line is written as the run starts, while a deck may be written long before.
+    """
     times = []
-    for deck in sorted(Path(folder).rglob("*_sample_*/run.sp")):
-        log = deck.with_name("run.log")
+    for command in sorted(Path(folder).rglob("*_sample_*/run.log.cmd")):
+        log = command.with_name("run.log")
         if not log.is_file():
-            raise TimeError(f"{deck.parent}: no run.log")
-        times.append(log.stat().st_mtime - deck.stat().st_mtime)
+            raise TimeError(f"{command.parent}: no run.log")
+        times.append(log.stat().st_mtime - command.stat().st_mtime)
     return times
 
 

@@ -38,8 +38,10 @@ def test_sample_seconds_from_file_times(tmp_path):
     folder = tmp_path / "spec" / "dc" / "tt_sample_1"
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text("deck")
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp")
     (folder / "run.log").write_text("log")
-    os.utime(folder / "run.sp", (100.0, 100.0))
+    os.utime(folder / "run.sp", (90.0, 90.0))
+    os.utime(folder / "run.log.cmd", (100.0, 100.0))
     os.utime(folder / "run.log", (103.5, 103.5))
     assert bench_times.sample_seconds(tmp_path) == [3.5]
 
@@ -47,7 +49,7 @@ def test_sample_seconds_from_file_times(tmp_path):
 def test_sample_seconds_fails_without_a_log(tmp_path):
     folder = tmp_path / "spec" / "dc" / "tt_sample_1"
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("deck")
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp")
     with pytest.raises(bench_times.TimeError):
         bench_times.sample_seconds(tmp_path)
 
