@@ -4,6 +4,8 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+REGULATOR := signoff/ponar.toml
+BLOCK_CONFIGS := $(filter-out $(REGULATOR),$(CONFIGS))
 BENCHES := function loop load_step dc dropout psr quiescent startup enable step_zero line_step slew_idle model
 JOBS ?= $(shell nproc)
 
@@ -25,11 +27,22 @@ check: test
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations run on one core each beside the regulator's, whose last runs
+# and faults leave cores idle. Their logs are printed once the regulator's run is done.
 signoff: layout model
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config -j 1 > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	echo "== signoff run $(REGULATOR) ($$(date +%T))"; \
+	$(SIGNOFF) run $(REGULATOR) -j $(JOBS) || status=1; \
+	for entry in $$pids; do \
+		config=$${entry#*:}; name=$$(basename $$config .toml); \
+		wait $${entry%%:*} || status=1; \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	done; \
+	echo "== signoff done ($$(date +%T))"; exit $$status
 
 pending:
 	@echo "== signoff/pending"
