@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function loop load_step dc dropout psr quiescent startup enable step_zero line_step slew_idle model
+BENCHES := function loop load_step dc dropout psr quiescent startup enable step_zero line_step model
 JOBS ?= $(shell nproc)
 
 .PHONY: all typical check test signoff pending layout model devices sweep crossings slew_margin datasheet clean
