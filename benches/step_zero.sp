@@ -1,4 +1,4 @@
-* PONAR load step from true zero load: 0 to iload in 100 ns at 3 us, back to 0 at 13 us
+* PONAR load step from true zero load: 0 to iload in 100 ns at 2 us, back to 0 at 12 us
 .include ../ip/ponar.spice
 
 .param iload=10m
@@ -19,28 +19,28 @@ xdut vin vout 0 vref ibias en ponar
 
 * load
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
-iload vout 0 pwl(0 0 3u 0 3.1u {iload} 13u {iload} 13.1u 0)
+iload vout 0 pwl(0 0 2u 0 2.1u {iload} 12u {iload} 12.1u 0)
 
 .control
 set num_threads=1
 option numdgt=8
 save v(vout)
-tran 1n 23u 0 10n
+tran 1n 22u 0 10n
 
 * settled levels before each edge
-meas tran vout_zero_v avg v(vout) from=2u to=3u
-meas tran vout_loaded_v avg v(vout) from=12u to=13u
+meas tran vout_zero_v avg v(vout) from=1u to=2u
+meas tran vout_loaded_v avg v(vout) from=11u to=12u
 
 * excursions after each edge
-meas tran vout_low_v min v(vout) from=3u to=13u
-meas tran release_peak_v max v(vout) from=13u to=23u
+meas tran vout_low_v min v(vout) from=2u to=12u
+meas tran release_peak_v max v(vout) from=12u to=22u
 let dip_mv = (vout_zero_v - vout_low_v) * 1000
 
 * ringing: peak to peak from 5 us after each edge to the next
-meas tran loaded_high max v(vout) from=8.1u to=13u
-meas tran loaded_low min v(vout) from=8.1u to=13u
-meas tran released_high max v(vout) from=18.1u to=23u
-meas tran released_low min v(vout) from=18.1u to=23u
+meas tran loaded_high max v(vout) from=7.1u to=12u
+meas tran loaded_low min v(vout) from=7.1u to=12u
+meas tran released_high max v(vout) from=17.1u to=22u
+meas tran released_low min v(vout) from=17.1u to=22u
 let ringing_loaded_mv = (loaded_high - loaded_low) * 1000
 let ringing_released_mv = (released_high - released_low) * 1000
 let ringing_mv = max(ringing_loaded_mv, ringing_released_mv)
