@@ -20,21 +20,23 @@ xdut vin vout 0 vref ibias en ponar
 
 * load sequence
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
-iload vout 0 pwl(0 0 20u 0 20.1u 1m 40u 1m 40.1u 10m)
+iload vout 0 pwl(0 0 20u 0 20.1u 1m 38u 1m 38.1u 10m)
 
 .control
 set num_threads=1
 option numdgt=8
 save v(vout)
-tran 5n 60u 0 20n
+tran 5n 56u 0 20n
 
 * settled windows
+* At the ss corners the output is still settling in the zero-load window, so that segment keeps
+* its length. The loaded figures stop moving 16 us after their edges, and the segments end 2 us later.
 meas tran high_0ma max v(vout) from=15u to=20u
 meas tran low_0ma min v(vout) from=15u to=20u
-meas tran high_1ma max v(vout) from=35u to=40u
-meas tran low_1ma min v(vout) from=35u to=40u
-meas tran high_10ma max v(vout) from=55u to=60u
-meas tran low_10ma min v(vout) from=55u to=60u
+meas tran high_1ma max v(vout) from=33u to=38u
+meas tran low_1ma min v(vout) from=33u to=38u
+meas tran high_10ma max v(vout) from=51u to=56u
+meas tran low_10ma min v(vout) from=51u to=56u
 
 * dip on the step from zero load, no row
 meas tran step_min_v min v(vout) from=20u to=25u
