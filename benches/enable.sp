@@ -9,8 +9,11 @@
 .param rload={1.2/max(iload, 1e-9)}
 
 * enable timing
-.param en_fall=20u
-.param en_rise=30.1u
+* The output holds its operating point from the first step, so the disable comes after 2 us. The
+* 40 us after the rising edge stay, because at tt and ff_cold with 0.1 mA the output has not
+* settled by their end.
+.param en_fall=2u
+.param en_rise=12.1u
 .param edge=100n
 .csparam en_rise={en_rise}
 
@@ -22,7 +25,7 @@ rrefsrc refsrc vref {rref}
 ibias ibias 0 2u
 ribias ibias 0 10meg
 
-* enable high, low from 20.1 to 30.1 us, high again
+* enable high, low from 2.1 to 12.1 us, high again
 venable ensrc 0 pwl(0 {vdd-0.2} {en_fall} {vdd-0.2} {en_fall+edge} 0 {en_rise} 0 {en_rise+edge} {vdd-0.2})
 renable ensrc en 1k
 
@@ -38,10 +41,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vout)
-tran 10n 70u 0 20n
+tran 10n 52u 0 20n
 
 * settled disabled window, the last 2 us before the rising edge
-meas tran vout_off_max max v(vout) from=28u to=30.1u
+meas tran vout_off_max max v(vout) from=10u to=12.1u
 let vout_off_mv = vout_off_max * 1000
 print vout_off_mv
 
