@@ -31,7 +31,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vout) i(v.xdut.vadaptive)
-tran 10n 40u 0 20n
+* The settling time and the peak stop moving 24 us after the ramp starts (ss_cold, zero load),
+* so the run ends 6 us later. The settling script measures against the record's last value.
+tran 10n 30u 0 20n
 
 * output for the settling script
 let vout = v(vout)
@@ -42,8 +44,8 @@ wrdata startup_vout.txt vout
 * tail pin to the amplifier's, so the drawn mirror's current is read without a device name.
 let tail_current = i(v.xdut.vadaptive)
 let expected_current = v(vout) / load_resistance / 100
-meas tran tail_average avg tail_current from=35u to=40u
-meas tran expected_average avg expected_current from=35u to=40u
+meas tran tail_average avg tail_current from=25u to=30u
+meas tran expected_average avg expected_current from=25u to=30u
 let iab_ratio = tail_average / expected_average
 print iab_ratio
 .endc
