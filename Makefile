@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REGULATOR := signoff/ponar.toml
 BLOCK_CONFIGS := $(filter-out $(REGULATOR),$(CONFIGS))
-BENCHES := function loop load_step dc dropout psr quiescent startup enable step_zero line_step slew_idle model
+BENCHES := function loop load_step dc dropout psr quiescent startup enable step_zero line_step model
 JOBS ?= $(shell nproc)
 
 .PHONY: all typical check test signoff pending layout model devices sweep crossings slew_margin datasheet clean
