@@ -56,5 +56,14 @@ print dn_na
 print up_na
 print sh_na
 print slew_idle_na
+
+* a run that has not settled is void, since a failed operating point silently becomes a transient one
+meas tran vout_low min v(vout) from=2u to=5u
+meas tran vout_high max v(vout) from=2u to=5u
+let drift_mv = (vout_high - vout_low) * 1000
+echo settled window moves by $&drift_mv mV
+if drift_mv gt 0.1
+  echo error: the output moves by more than 0.1 mV in the settled window
+end
 .endc
 .end
