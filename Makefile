@@ -9,7 +9,7 @@ BLOCK_CONFIGS := $(filter-out $(REGULATOR),$(CONFIGS))
 BENCHES := function loop load_step dc dropout psr quiescent startup enable step_zero line_step model
 JOBS ?= $(shell nproc)
 
-.PHONY: all typical check test signoff pending layout model devices sweep crossings slew_margin datasheet clean
+.PHONY: all typical check test signoff pending layout model devices sweep crossings slew_margin datasheet times clean
 
 all: typical
 
@@ -79,6 +79,10 @@ datasheet: layout model
 	$(PYTHON) scripts/datasheet.py
 	$(PYTHON) scripts/model_sweeps.py
 	$(PYTHON) scripts/datasheet_results.py
+
+# every bench timed at each corner, one bench at a time, outside CI
+times: layout model
+	$(PYTHON) scripts/bench_times.py
 
 clean:
 	rm -rf build

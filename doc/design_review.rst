@@ -173,3 +173,23 @@ The slew-enhancement and drawn-block sections of the plan were reviewed before t
      - risk
      - Block rows over mismatch samples and tests of the layout scripts.
      - ``ota_offset`` in signoff/ponar_ota.toml and ``abl_ratio`` in signoff/ponar_abl.toml, each over 30 samples at every corner with the block extracted and held at the regulator's operating point (-5.06 to 5.43 mV against +-7 mV; D 0.607 to 1.153 against 0.5 to 1.2). tests/test_layout_ota.py and tests/test_layout_abl.py check centroids, symmetry and end dummies on the written GDS, and the planted slips tests/faults/ota_pair_grouped.patch and tests/faults/abl_m8_grouped.patch, which pass DRC and LVS, make them fail in each block's sign-off run. The wire loads stay in ponar_core.
+
+Cases from the review of the slope-detection path, D = 1 and the protection
+---------------------------------------------------------------------------
+
+The plan for the slope-detecting slew path, D = 1, the output discharge and the current limit was reviewed before any of them was built. Case 25 is about sign-off time and is covered now. Cases 21 to 24 come with the parts they guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - CI time. Sign-off took 27 min 56 s (137.2 CPU-minutes) at an earlier landing and 2300 s at commit d7e00f4. The step rows at 1.95 V, the protection benches and two more leakage rows over 30 samples, each run like the slew path's idle bench, would bring CI near 40 to 47 minutes.
+     - risk
+     - The slew path's idle figures now come from the quiescent bench's settled transient, one run a load point and sample, which the clamp's and the discharge's leakage will join. Transients end at their settling, the model bench's sweep holds the nets between the blocks for its AC runs, and the drawn blocks' configurations run beside the regulator's. Every new bench is timed at its slowest corner before its row lands (``make times``).
+     - CI time and CPU time in the README at each landing: 14 min 31 s and 82.7 CPU-minutes for the clean-clone ``.ci/run`` at commit 04179ff, with the same verdicts and worst figures as before. The bench-time table in the design notes (Sign-off time).

@@ -31,7 +31,7 @@ The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' ret
 
 ## Results
 
-Every row from one `signoff run` of each configuration, from `.ci/run` on a clean clone of commit c20717c. The pass array, the error amplifier and the adaptive-bias mirror are drawn and extracted (capacitance only), and every bench of the regulator simulates them extracted with the other three blocks from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch rows, over 30 fixed-seed samples at each corner. The regulator's run ends SIGNOFF OPEN, because the four missed rows of the slew-enhancement path stand in signoff/pending, and the runs of the three drawn blocks end SIGNOFF PASS. doc/crossings.md gives the same rows at six corner crossings.
+Every row from one `signoff run` of each configuration, from `.ci/run` on a clean clone of commit c20717c. The pass array, the error amplifier and the adaptive-bias mirror are drawn and extracted (capacitance only), and every bench of the regulator simulates them extracted with the other three blocks from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch rows, over 30 fixed-seed samples at each corner. The regulator's run ends SIGNOFF OPEN, because the four missed rows of the slew-enhancement path stand in signoff/pending, and the runs of the three drawn blocks end SIGNOFF PASS. doc/crossings.md gives the same rows at six corner crossings. The clean-clone run at commit 04179ff, after sign-off was shortened, gives every row below the same worst figure to the digits printed here and the same verdicts.
 
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
@@ -104,15 +104,16 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `make` | runs every bench once at the typical corner and prints its figures |
 | `make layout` | draws the pass array, the error amplifier and the adaptive-bias mirror into build/gds/ |
 | `make model` | compiles the Verilog-A loop into build/model/ponar.osdi |
-| `make check` | the project's tests, the layout, then `signoff run` on every configuration in signoff/, then signoff/pending |
+| `make check` | the project's tests, the layout, then `signoff run` on every configuration in signoff/ (the drawn blocks' beside the regulator's), then signoff/pending |
 | `make crossings` | every row at six corner crossings in temporary configurations, the drawn blocks' own rows included, written to doc/crossings.md, about 25 minutes on 8 cores |
 | `python3 scripts/block_oppoints.py` | writes the regulator's operating point at each corner into the corner params of signoff/ponar_ota.toml and signoff/ponar_abl.toml, after a change that moves the gate, the tail or ref_half |
 | `make devices` | the device sheet at the five corners, written to doc/device_sheet.md |
 | `make sweep` | the compensation sweep of doc/compensation_sweep.md, a few minutes |
 | `make slew_margin` | the phase margin with and without the slew-enhancement path at every corner and load, written to doc/slew_margin.md, under a minute on 8 cores |
+| `make times` | every bench of every configuration timed at each corner, one bench at a time, with the table sorted by CPU time, about 11 minutes on 8 cores |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 25 minutes on 3 cores; run `make signoff` first, because the results table is read from its reports |
 
-One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. The whole run took 27 min 56 s on 8 cores at commit c20717c, with 137.2 CPU-minutes of user time; the regulator's rows took 870 s of it and its three planted faults 748 s.
+One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. A clean clone of commit 04179ff with an empty HOME took 14 min 31 s on 8 cores and 82.7 CPU-minutes of user time (`/usr/bin/time` on the whole of `.ci/run`). The regulator's rows took 601 s of it and its three planted faults 261 s, while the drawn blocks' configurations ran beside them on one core each. The costliest benches at their slowest corner are enable (185 s at ff_cold, where the output never settles after en returns at 0.1 mA), model (108 s at ss_cold for its sweep and two agreement runs), step_zero (36 s at ss_hot), line_step (35 s at tt) and quiescent (29 s at ss_cold for two loads with two samples each). The whole table, and what was done to shorten sign-off, are in doc/design_notes.md (Sign-off time).
 
 ## Layout of the repository
 

@@ -100,6 +100,71 @@ With the amplifier and the mirror drawn and extracted as well, each bench was ti
 
 The block rows take seconds: `signoff run` spent 22 s on the amplifier's row and 12 s on the mirror's, 300 operating points each, on 8 cores.
 
+## Sign-off time
+
+Sign-off had grown with each block, to 2300 s and 9998 CPU-seconds for a clean-clone `.ci/run` at commit d7e00f4, and every later design waits on it. The changes below make it shorter without dropping a corner, sample, load point or supply point from any row. A clean-clone `.ci/run` at commit 04179ff, with an empty HOME and `/usr/bin/time` on the whole command, took 14 min 31 s on 8 cores with 4961 s (82.7 CPU-minutes) of user time and 355 s of system time. The regulator's rows took 601 s of it (978 s at d7e00f4) and its three planted faults 261 s (1188 s). Every configuration gave the verdict it gave before, and every row's worst figure is the one in the README's results tables to its printed digits.
+
+### Bench times
+
+Each bench of each configuration was timed with `python3 scripts/bench_times.py`, which runs `signoff sim CONFIG BENCH --corner C -j 1` for the five corners side by side, one bench at a time, and takes wall and CPU time from `/usr/bin/time`. A bench with a sampled row ran with `--samples 2`, so its seconds include two samples a point, and the last column is the longest sample run, read from the file times of its run folder. signoff also runs a bench's points side by side at `-j 1`, so wall times of benches with several points include that sharing, and CPU seconds are the measure to compare. The "before" table ran at commit d7e00f4 while up to four other simulations shared the machine; the "after" table ran at commit 04179ff on a quiet machine. Both are sorted by CPU seconds of the slowest corner.
+
+| bench | before: corner | s | CPU s | one sample, s | after: corner | s | CPU s | one sample, s | points |
+|---|---|---|---|---|---|---|---|---|---|
+| model | ss_cold | 406.7 | 369.9 | | ss_cold | 107.9 | 107.9 | | 3 |
+| enable | ff_cold | 223.2 | 221.2 | | ff_cold | 185.4 | 184.8 | | 2 |
+| load_step | ss_cold | 63.8 | 63.5 | | tt | 20.9 | 21.1 | | 1 |
+| line_step | ff_hot | 45.6 | 44.1 | | tt | 35.3 | 35.2 | | 2 |
+| dc | ss_cold | 43.1 | 42.4 | 18.5 | ss_cold | 25.4 | 25.2 | 10.8 | 2 |
+| startup | ss_cold | 43.0 | 42.2 | | ss_cold | 23.9 | 23.8 | | 2 |
+| quiescent | ss_cold | 36.7 | 36.6 | 19.7 | ss_cold | 28.8 | 28.1 | 12.1 | 2 |
+| step_zero | ff_hot | 36.8 | 36.4 | | ss_hot | 35.7 | 35.4 | | 2 |
+| function | ff_cold | 31.2 | 31.1 | | ff_cold | 20.7 | 20.6 | | 1 |
+| loop | ss_cold | 28.7 | 28.1 | | ss_cold | 23.5 | 23.3 | | 4 |
+| slew_idle | ss_cold | 30.1 | 27.9 | 16.6 | merged into quiescent | | | | |
+| dropout | ff_hot | 25.3 | 25.3 | | ff_hot | 24.9 | 24.4 | | 1 |
+| psr | ss_cold | 7.5 | 7.5 | | ss_hot | 7.2 | 7.0 | | 1 |
+| sense (ponar_pass) | ss_cold | 5.3 | 5.1 | | ff_cold | 4.4 | 4.6 | | 2 |
+| devices | ff_cold | 4.4 | 4.3 | | ss_cold | 4.7 | 5.0 | | 1 |
+| ota_offset (ponar_ota) | ff_cold | 4.1 | 3.8 | 1.3 | tt | 3.0 | 2.9 | 0.7 | 2 |
+| abl_ratio (ponar_abl) | ff_cold | 2.5 | 2.4 | 0.9 | ss_hot | 1.8 | 1.7 | 0.4 | 2 |
+
+A sample of a sampled row costs what a nominal run of its bench costs, and most of that is loading the extracted netlists (about 1 s) and the operating point, not the transient. The rows over 30 samples at five corners are therefore the bulk of the CPU time: 300 dc runs of vout_mismatch, and now 300 quiescent runs for slew_idle_na and efficiency_mismatch together, where there were 300 slew_idle runs and 150 quiescent runs before.
+
+### What changed
+
+| change | what it saves | figures |
+|---|---|---|
+| The model bench's sweep solves each of its 27 points once with the loop closed, then holds gate, vout, sense, tail, ref_half and fb_div at that solution through 1 mΩ and a 1e14 H inductor for the six `ac` runs, whose own solves then converge directly. The agreement runs at 1 and 10 mA hold nothing | the sweep from 221 s to 52 s at ss_hot (45 to 78 s over the corners in runs that shared the machine), and the decade fault's five sweeps with it | every printed figure of the bench the same at all five corners, the agreement runs' to the last digit |
+| The sweep's first solves skip the direct Newton try (`option noopiter`, set back before the `ac` runs) | about 0.3 s a point | same |
+| The slew path's idle figures come from the quiescent bench's settled transient, one run a load point and sample, and the slew_idle bench is gone | 150 runs a sign-off | the 30-sample lines at ff_hot identical (slew_idle_na 4.8622 to 6.458 nA at zero load, efficiency 97.267 to 97.489 %) |
+| The quiescent transient is 5 µs long and measures from 2 to 5 µs. From the operating point every figure stays within 0.05 µA, 0.05 mV and 0.005 nA of its 40 µs value from the first step at every corner and load, so the 2 µs are all margin. A run whose output moves by more than 0.1 mV in the window is void, because a failed operating point silently becomes a transient one | 25 µs a run | same to the printed digits |
+| load_step, step_zero and line_step have their first edge at 2 µs (a 1 µs level window and 1 µs of margin), the function bench's 1 and 10 mA segments end 2 µs after their figures stop moving (15.7 µs), the enable bench's disable starts at 2 µs, and start-up ends at 30 µs, 6 µs after its figures stop moving (ss_cold, zero load) | 2 to 18 µs a run | every row's worst figure the same to its printed digits. The largest moves elsewhere: function error at ss_hot and 10 mA 0.11083 to 0.11225 %, step_ringing at ff_hot and 1 mA 2.585 to 2.594 mV, startup_settle at ss_cold 14.650 to 14.648 µs |
+| The three drawn blocks' configurations run on one core each beside the regulator's (`make signoff`) | the blocks' own time, which now hides in the regulator's last minutes | unchanged |
+
+The later segments of the transients could not be cut. Levels still move until 9.5 µs after their edge (load_step, ss_hot), step_zero's ringing grows until the next edge at ss_hot, and the line step's settling figure moves until 13.4 µs (ss_hot, zero load). Those benches run at the same lengths as before.
+
+### Why every operating point steps
+
+Newton's method fails from ngspice's junction guess because of the pass gate. It is the amplifier's high-impedance output driving the 200-unit pass device, and the loop's gain leaves Newton a narrow, lopsided basin around its solution. At ss_cold and zero load a `.nodeset` of the gate alone converges directly from about 10 mV below its solution to 40 to 180 mV above it (0.82 and 0.86 V converge, 0.81 and 1.0 V step). With vout, sense, tail, fb and ref_half set as well the basin widens to 0.6 to 0.9 V, and holding all six nets converged directly at each of five load points tried, in 31 to 41 iterations. Opening the main loop (fb_amp held at 0.3 V) converges directly in 27 iterations, while removing the slew path, the nuller and the adaptive loop with the main loop closed still steps, and so does a run without the kit's HSPICE mode. `itl1=2000` does not help, because Newton cycles. No fault of the circuit was found, so the mend is in the bench: the model bench's holds above, which need a first solve of the same point, are the one that works.
+
+Two further tries were not taken:
+- Source stepping first (`option noopiter gminsteps=0`) halved the dc bench at ss_cold over 30 samples (132.6 to 74.7 s) with every figure the same. At ff_hot, 1.6 V and zero load it failed, and ngspice silently took its transient operating point, which gave 1.2015 V against the true 1.2023 V. In the loop bench it moved the gain margin at ff_cold by 0.4 dB at 0 and 0.1 mA with the same operating point to five digits, so those AC figures depend on where inside the tolerance each fresh solve lands.
+- A gate nodeset that follows the load (`.param` in the nodeset, `alterparam` and `reset`, which keeps the mismatch draw) converged both dc solves directly at ss_cold, but it needs a guess within about 10 mV below the gate's solution at every corner, sample and supply point, and none was built.
+
+So dc, loop, psr and dropout still step on every solve, and at ss_cold dynamic and true gmin stepping fail on some dc samples before source stepping succeeds (10 to 18 s a sample there, against about 3 s elsewhere).
+
+### Faults
+
+Each planted fault already sits on the shortest row that a designer would read for its slip: CF on ground on psr (7 s a corner), the wide gate pull-up on step_ringing, and the layout slips on their configurations' arrangement tests (2 to 4 s). The mirror's decade fault stays on routh_hurwitz, a figure of the model, and rides on the shorter sweep. Its sweep reads 10 failing points at tt, 14 at ss_cold, 11 at ss_hot, 8 at ff_cold and 11 at ff_hot (scratch copies with the patch, `signoff sim signoff/ponar.toml model --corner C`, the tt and ss_hot figures from the same sweep without `noopiter`). The wide pull-up fails step_ringing at tt and ss_cold on the shortened step_zero bench, with the same figures as on the old one.
+
+### Cores
+
+In the clean-clone run at commit 04179ff (`.ci/run`, 14 min 31 s), a sampler of /proc/stat every 2 s found the eight cores busy from the end of the first minute (installs and tests) until the regulator's rows ended after 601 s, with less than 0.1 core idle on average. The drawn blocks' configurations, on one core each beside it, ended within the first five minutes. The regulator's three planted faults then ran one after another for 261 s, each at its five corners, with 3.4 to 7.5 cores idle and about 1,470 core-seconds idle in all. The decade fault came last and set the end: its five sweeps took 164 s, against 45 to 72 s for the nominal ones, which was not traced. Nothing else in `make check` is left to run beside them, so that idle time stays.
+
+### Still slow
+
+The enable bench takes 158 s at tt and 185 s at ff_cold, over the minute that every bench is held to. At 0.1 mA the output never settles after en returns: it spikes about every 0.2 µs, between 1.16 and 1.49 V at tt and between 1.21 and 1.62 V at ff_cold, for the whole 40 µs record, on the old deck and the shortened one. The two sides of the slew-enhancement path appear to fire in turn, which was not traced further. No row judges it (enable_off reads the disabled window), and shortening the record would only change the settling figure that the bench prints for these two points. The slope-detecting path that is to replace the level detectors is where it should be mended.
+
 ## Slew-enhancement path
 
 ponar_slew takes the loop's own error, ref_half against fb_amp, into two small PMOS pairs of its own, one for each direction, and drives the pass gate and the output with class-B mirrors that are off at rest. CF makes a fast output excursion appear at fb almost one to one, while a DC error appears at a quarter, so a threshold of a few tens of millivolts at the pair is far outside regulation but close to a fast dip. Nothing in the path stores a copy of the output. Both sides take their bias from the ibias diode, so en low removes it, and the rise side also clamps its detector node and shunt gate to vss through a small inverter on en.
@@ -419,7 +484,7 @@ No row of the specification that the transistors carry is missed, with the three
 - The output noise is 1.1 to 1.3 µV/√Hz at 1 kHz, and about half of its power is the flicker noise of the OTA's output mirrors M3 and M3' (`.noise` estimate, tt, `make datasheet`). No row judges it, and the clock and data recovery domain's own budget for it is not known here.
 - The efficiency over mismatch is now a row (efficiency_mismatch, Efficiency over mismatch above), met at every corner with about 0.18 % of margin at ff_hot and ff_cold. Its largest part is B's spread from M4's 2.2 µm² of gate, 6 µA of input current (σ), which only a redrawn array could narrow.
 - The undershoot at ss_hot has about 2 mV left to its 150 mV limit with D = 0.9 and the drawn blocks (147.9 mV, `signoff sim signoff/ponar.toml load_step --corner ss_hot --at vdd=1.6`). It was 135.6 mV before the blocks were drawn and D lowered.
-- The model bench's Routh-Hurwitz sweep takes about 220 s at ff_cold with the three blocks extracted, one run of the bench, over the minute that every bench is held to (82 to 108 s with the array alone, 98 to 205 s before failure 18). Each of its 27 points solves the operating point afresh for seven analyses under the kit's HSPICE mode, and each solve starts with dynamic gmin stepping. Reading one AC point a decade in place of five took 17 % off. A shorter sweep would judge fewer points, so it was not shortened.
+- The model bench's Routh-Hurwitz sweep took about 220 s a corner until each point's AC runs held the nets between the blocks at its first solve (Sign-off time above). It now takes 45 to 78 s, and the bench at ss_cold 108 CPU-seconds for its three runs. The 27 first solves still step, and so does every solve of the dc, loop, psr and dropout benches.
 - The sense-ratio row has no mismatch samples. With 300 samples at tt and 10 mA on the extracted array, B spreads from 95.5 to 113.2 with σ 2.9, `casc` with σ 10 mV and M4's drain offset with σ 9 mV (`signoff sim signoff/ponar_pass.toml sense --corner tt --samples 300`). Most of it is expected from M4, whose two units have 2.2 µm² of gate between them, and from TA's two 0.18 µm² units; the spread was not split further. The adaptive current and the efficiency move with it, and no row judges that either.
 - M9 still runs near triode at ss_cold (0.21 V). In a trial with an ideal sink in its place it moved B by about 2 at 10 mA there (plain), which the sense-ratio row includes.
 - The mismatch row takes, for each sample, whichever of the zero-load and full-load outputs lies farther from 1.2 V, because the row allows one value a sample, so its σ is wider than either load's own. With 30 samples the row also moves by several millivolts whenever a device is added anywhere, because the draws shift: an inert extra PMOS on vin moved it by 4.4 mV. The 300-sample figure (1.2229 V) is the better estimate of the margin.
