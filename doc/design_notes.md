@@ -484,7 +484,7 @@ No row of the specification that the transistors carry is missed, with the three
 - The output noise is 1.1 to 1.3 µV/√Hz at 1 kHz, and about half of its power is the flicker noise of the OTA's output mirrors M3 and M3' (`.noise` estimate, tt, `make datasheet`). No row judges it, and the clock and data recovery domain's own budget for it is not known here.
 - The efficiency over mismatch is now a row (efficiency_mismatch, Efficiency over mismatch above), met at every corner with about 0.18 % of margin at ff_hot and ff_cold. Its largest part is B's spread from M4's 2.2 µm² of gate, 6 µA of input current (σ), which only a redrawn array could narrow.
 - The undershoot at ss_hot has about 2 mV left to its 150 mV limit with D = 0.9 and the drawn blocks (147.9 mV, `signoff sim signoff/ponar.toml load_step --corner ss_hot --at vdd=1.6`). It was 135.6 mV before the blocks were drawn and D lowered.
-- The model bench's Routh-Hurwitz sweep took about 220 s a corner until each point's AC runs held the nets between the blocks at its first solve (Sign-off time above). It now takes 45 to 78 s, and the bench at ss_cold 108 CPU-seconds for its three runs. The 27 first solves still step, and so does every solve of the dc, loop, psr and dropout benches.
+- The model bench's Routh-Hurwitz sweep took about 220 s a corner until each point's AC runs held the nets between the blocks at its first solve (Sign-off time above). It now takes 45 to 79 s, still over the minute at ff_cold and ss_cold (72 to 79 s with six model runs at once on a quiet machine), and the bench at ss_cold 108 CPU-seconds for its three runs. Both it and the enable bench stand in signoff/pending for their time. The 27 first solves still step, and so does every solve of the dc, loop, psr and dropout benches.
 - The sense-ratio row has no mismatch samples. With 300 samples at tt and 10 mA on the extracted array, B spreads from 95.5 to 113.2 with σ 2.9, `casc` with σ 10 mV and M4's drain offset with σ 9 mV (`signoff sim signoff/ponar_pass.toml sense --corner tt --samples 300`). Most of it is expected from M4, whose two units have 2.2 µm² of gate between them, and from TA's two 0.18 µm² units; the spread was not split further. The adaptive current and the efficiency move with it, and no row judges that either.
 - M9 still runs near triode at ss_cold (0.21 V). In a trial with an ideal sink in its place it moved B by about 2 at 10 mA there (plain), which the sense-ratio row includes.
 - The mismatch row takes, for each sample, whichever of the zero-load and full-load outputs lies farther from 1.2 V, because the row allows one value a sample, so its σ is wider than either load's own. With 30 samples the row also moves by several millivolts whenever a device is added anywhere, because the draws shift: an inert extra PMOS on vin moved it by 4.4 mV. The 300-sample figure (1.2229 V) is the better estimate of the margin.
