@@ -10,7 +10,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/ponar.toml", "signoff/ponar_ota.toml", "signoff/ponar_abl.toml", "signoff/ponar_pass.toml")
+CONFIGS = tuple(sorted(str(path.relative_to(ROOT)) for path in (ROOT / "signoff").glob("*.toml")
+                           if not path.name.endswith(".limits.toml")))
 TIME_FORMAT = "bench-time %e %U %S"
 TIME_LINE = re.compile(r"^bench-time (\S+) (\S+) (\S+)$", re.MULTILINE)
 
