@@ -48,6 +48,12 @@ meas tran vout_off_max max v(vout) from=10u to=12.1u
 let vout_off_mv = vout_off_max * 1000
 print vout_off_mv
 
+* output error after en returns, the last 10 us of the record
+meas tran return_high max v(vout) from=42u to=52u
+meas tran return_low min v(vout) from=42u to=52u
+let return_error_pct = max(abs(return_high - 1.2), abs(return_low - 1.2)) / 1.2 * 100
+print return_error_pct
+
 * output for the settling script, time counted from the rising edge
 * wrdata always writes the plot's own scale, so the shifted time goes into a new plot as its scale.
 let vout_record = v(vout)
