@@ -10,8 +10,8 @@
 
 * enable timing
 * The output holds its operating point from the first step, so the disable comes after 2 us. The
-* 40 us after the rising edge stay, because at tt and ff_cold with 0.1 mA the output has not
-* settled by their end.
+* 25 us after the rising edge leave a 10 us window for the return row after the slowest
+* settling, 10.5 us at ss_hot and 0.1 mA.
 .param en_fall=2u
 .param en_rise=12.1u
 .param edge=100n
@@ -41,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vout)
-tran 10n 52u 0 20n
+tran 10n 37.1u 0 50n
 
 * settled disabled window, the last 2 us before the rising edge
 meas tran vout_off_max max v(vout) from=10u to=12.1u
@@ -49,8 +49,8 @@ let vout_off_mv = vout_off_max * 1000
 print vout_off_mv
 
 * output error after en returns, the last 10 us of the record
-meas tran return_high max v(vout) from=42u to=52u
-meas tran return_low min v(vout) from=42u to=52u
+meas tran return_high max v(vout) from=27.1u to=37.1u
+meas tran return_low min v(vout) from=27.1u to=37.1u
 let return_error_pct = max(abs(return_high - 1.2), abs(return_low - 1.2)) / 1.2 * 100
 print return_error_pct
 

@@ -16,7 +16,7 @@ PONAR is a capacitor-free low-dropout regulator for SKY130 that supplies 1.2 V a
  ref_half, fb ──► ponar_slew (dip and rise detectors) ──► gate pull-down, gate pull-up, vout shunt
 ```
 
-The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' returns 0.9 of that current to the OTA tail (D = 0.9), so the amplifier's bandwidth follows the load. M9 biases the replica TA, which sets the gate of the triode nulling transistor TM, so the resistance in series with CM falls roughly as 1/gmp. The slew-enhancement path ponar_slew watches the same loop error as the OTA, ref_half against fb, through two small pairs of its own. CF makes a fast output excursion appear at fb almost one to one, so an output that falls or rises by more than a few tens of millivolts trips one side, which then pulls the pass gate down, or pulls it up and shunts the surplus from vout, with bounded currents from mirrors. Both sides are class B and off at rest, take their bias from the ibias diode, and turn off with en low. The sizes and their reasons are beside each device in `ip/`, and doc/design_notes.md explains them.
+The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' returns 0.9 of that current to the OTA tail (D = 0.9), so the amplifier's bandwidth follows the load. M9 biases the replica TA, which sets the gate of the triode nulling transistor TM, so the resistance in series with CM falls roughly as 1/gmp. The slew-enhancement path ponar_slew watches the same loop error as the OTA, ref_half against fb, through two small pairs of its own. CF makes a fast output excursion appear at fb almost one to one, so an output that falls or rises by more than a few tens of millivolts trips one side, which then pulls the pass gate down, or pulls it up and shunts the surplus from vout, with bounded currents from mirrors. Both sides are class B and off at rest, and take their bias from the ibias diode, which en low turns off. For about half a microsecond after each dip kick a clamp holds the pass gate down to the zero-load gate level of a replica of Mp, because at light load a pull-up right after a kick would lift the gate far past the load's own point and the two sides would then fire in turn. The sizes and their reasons are beside each device in `ip/`, and doc/design_notes.md explains them.
 
 ## Pins
 
