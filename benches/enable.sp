@@ -11,7 +11,7 @@
 * enable timing
 * The output holds its operating point from the first step, so the disable comes after 2 us. The
 * 25 us after the rising edge leave a 10 us window for the return row after the slowest
-* settling, 10.5 us at ss_hot and 0.1 mA.
+* settling, 10.7 us at ss_hot and 0.1 mA.
 .param en_fall=2u
 .param en_rise=12.1u
 .param edge=100n

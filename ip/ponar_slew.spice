@@ -70,11 +70,18 @@ xrsk rdet rsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=0.725 as=0.87 pd
 * the zero-load gate level of a replica of Mp. Without it, a pull-up right after a kick at light
 * load lifts the gate far past the load's own point, the output sags, and the two sides keep
 * firing in turn.
-* blk follows the turn-round diode p at a tenth of its width and falls back through xlb, and en low
-* holds it at vss. The copy is minimum size, because every femtofarad on p delays the dip kick.
-xlk blk p vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlb blk rsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlh blk renb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* kick detector: a copy of the turn-round diode against a sink of ten times its rest current
+* The copy is minimum size, because every femtofarad on p delays the dip kick.
+xlk kick p vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlb kick rsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xlh kick renb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold timer: blkb recharges through about 10 nA
+xlq blkb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp blkb ibias vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip blk blkb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin blk blkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * zero-load level: 14 units of Mp at its zero-load density, about 0.65 uA
 * At ss_cold and 1.6 V the stack runs out of headroom, vg0 sits 0.13 V above the zero-load gate
@@ -82,6 +89,8 @@ xlh blk renb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.12
 xgr vg0 vg0 vin vin sky130_fd_pr__pfet_01v8 w=84 l=0.18 nf=14 ad=12.18 as=13.92 pd=92.12 ps=105.28
 xcr vcl vcl vg0 vin sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb vcl rsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+* en low holds vcl at vin, so the clamp stays off whatever the hold timer drifts to
+xvh vcl en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clamp, 24 times its replica xcr, and its switch
 xcl pcd vcl gate vin sky130_fd_pr__pfet_01v8 w=24 l=0.18 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64
