@@ -31,7 +31,7 @@ CONFIG = Path("build/datasheet/ponar_datasheet.toml")
 RUNS = Path("build/datasheet/runs")
 TABLES = Path("doc/datasheet_runs.md")
 DRAWN_BLOCKS = ["ponar_pass", "ponar_ota", "ponar_abl"]
-AREA_BLOCKS = ["ponar_nuller", "ponar_divider", "ponar_slew"]
+AREA_BLOCKS = ["ponar_nuller", "ponar_divider"]
 PLOTS = {
     "loop": Path("doc/datasheet_loop_gain.png"),
     "load_step": Path("doc/datasheet_load_step.png"),
@@ -66,7 +66,7 @@ STARTUP_RAMP = 10e-6
 
 SETTLE_BAND = 0.01
 NETLIST_NOTE = "extracted ponar_pass, ponar_ota and ponar_abl, other blocks from schematics"
-PATH_NOTE = f"slew-enhancement path in place, {NETLIST_NOTE}, 100 pF load"
+PATH_NOTE = f"slew-enhancement path not instantiated, {NETLIST_NOTE}, 100 pF load"
 NOISE_BANDS = [(10.0, 100e3), (10.0, 100e6)]
 
 
@@ -838,7 +838,7 @@ def area_section():
             totals[kind] += areas[kind]
         rows.append(f"| {block} | schematic, device area | {area_text(areas['mosfet'])} | "
                     f"{area_text(areas['resistor'])} | {area_text(areas['mim'])} | {area_text(sum(areas.values()))} |")
-    rows.append(f"| three schematic blocks | schematic, device area | {area_text(totals['mosfet'])} | "
+    rows.append(f"| both schematic blocks | schematic, device area | {area_text(totals['mosfet'])} | "
                 f"{area_text(totals['resistor'])} | {area_text(totals['mim'])} | {area_text(sum(totals.values()))} |")
     for block, (area, _) in drawn.items():
         rows.append(f"| {block} | drawn layout, signoff's area figure | not split | none | none | {area:.1f} |")
@@ -847,7 +847,7 @@ def area_section():
     return [
         "## Area",
         "",
-        "The three schematic blocks are an estimate of active area only, summed from their netlists in ip/: "
+        "The two schematic blocks are an estimate of active area only, summed from their netlists in ip/: "
         "w times l times m for each MOSFET (w is the total width over its fingers), and w times l times m for "
         "each poly resistor body and MIM capacitor. Wiring, spacing, wells, guard rings and dummies are not in "
         "it. The MIM capacitors sit between metal 3 and metal 4, so they can be placed over the devices. "

@@ -177,7 +177,7 @@ def integrate_load(loads, impedances, start):
 
 def write_config(folder):
     bench = {"name": BENCH, "command": "python3 scripts/model_sweeps.py",
-             "cell": ["ponar_pass", "ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider", "ponar_slew"]}
+             "cell": ["ponar_pass", "ponar_ota", "ponar_abl", "ponar_nuller", "ponar_divider"]}
     config = folder / "model_sweeps.toml"
     config.write_text(with_benches(CONFIG.read_text(), f"written by scripts/model_sweeps.py: {CONFIG.relative_to(ROOT)} "
                                    "with its bench", [bench]))
