@@ -191,5 +191,10 @@ The plan for the slope-detecting slew path, D = 1, the output discharge and the 
    * - 25
      - CI time. Sign-off took 27 min 56 s (137.2 CPU-minutes) at an earlier landing and 2300 s at commit d7e00f4. The step rows at 1.95 V, the protection benches and two more leakage rows over 30 samples, each run like the slew path's idle bench, would bring CI near 40 to 47 minutes.
      - risk
-     - The slew path's idle figures now come from the quiescent bench's settled transient, one run a load point and sample, which the clamp's and the discharge's leakage will join. Transients end at their settling, the model bench's sweep holds the nets between the blocks for its AC runs, and the drawn blocks' configurations run beside the regulator's. Every new bench is timed at its slowest corner before its row lands (``make times``).
+     - The slew path's idle figures came from the quiescent bench's settled transient, one run a load point and sample, while the path was instantiated, and the clamp's and the discharge's leakage will come from it too. Transients end at their settling, the model bench's sweep holds the nets between the blocks for its AC runs, and the drawn blocks' configurations run beside the regulator's. Every new bench is timed at its slowest corner before its row lands (``make times``).
      - CI time and CPU time in the README at each landing: 14 min 31 s and 82.7 CPU-minutes for the clean-clone ``.ci/run`` at commit 04179ff, with the same verdicts and worst figures as before. The bench-time table in the design notes (Sign-off time).
+   * - 26
+     - After en returns at 0.1 mA the slew path's two sides fire in turn for good.
+     - blocks
+     - Ten attempts left cycles in mismatch samples, so the path is not instantiated.
+     - enable_return, every corner

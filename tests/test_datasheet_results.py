@@ -61,7 +61,32 @@ def test_row_without_values_fails():
         results.table(configurations)
 
 
+def test_row_without_values_listed_as_pending_prints_as_not_measured():
+    root = Path(__file__).resolve().parents[1]
+    configurations = [("ponar", None, root / "signoff" / "ponar.toml", "OPEN", {}, "2026-12-26 02:00 UTC")]
+    rows = results.rows_of(root / "signoff" / "ponar.toml")
+    pending = {f"ponar:spec:{row['name']}" for row in rows}
+    lines = results.table(configurations, pending)
+    assert len(lines) == 2 + len(rows)
+    assert all(line.endswith("| not measured, pending |") for line in lines[2:])
+
+
+def test_pending_keys_are_first_words(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("ponar:spec:line_step   missed, 167.8 mV\n\npsr_stretch  stretch row\n")
+    assert results.pending_keys(path) == {"ponar:spec:line_step", "psr_stretch"}
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.pending_keys(tmp_path / "pending")
+
+
 def test_counts_print_without_decimals():
     assert results.cell((0.0,), 3) == "0"
     assert results.cell((1.5,), 1) == "1.5"
     assert results.cell((1.2, 1.21), 4) == "1.2000 to 1.2100"
+
+
+def test_whole_value_in_a_row_of_fractions_keeps_its_decimals():
+    assert results.cell((54.0,), 1, whole=False) == "54.0"

@@ -12,11 +12,11 @@ PONAR is a capacitor-free low-dropout regulator for SKY130 that supplies 1.2 V a
               │                            │ i9
               │                            ▼
             vout ◄──── ponar_nuller (CM, RM ∥ TM, TA, RA) ◄──── gate
-
- ref_half, fb ──► ponar_slew (dip and rise detectors) ──► gate pull-down, gate pull-up, vout shunt
 ```
 
-The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' returns 0.9 of that current to the OTA tail (D = 0.9), so the amplifier's bandwidth follows the load. M9 biases the replica TA, which sets the gate of the triode nulling transistor TM, so the resistance in series with CM falls roughly as 1/gmp. The slew-enhancement path ponar_slew watches the same loop error as the OTA, ref_half against fb, through two small pairs of its own. CF makes a fast output excursion appear at fb almost one to one, so an output that falls or rises by more than a few tens of millivolts trips one side, which then pulls the pass gate down, or pulls it up and shunts the surplus from vout, with bounded currents from mirrors. Both sides are class B and off at rest, and take their bias from the ibias diode, which en low turns off. For about half a microsecond after each dip kick a clamp holds the pass gate down to the zero-load gate level of a replica of Mp, because at light load a pull-up right after a kick would lift the gate far past the load's own point and the two sides would then fire in turn. The sizes and their reasons are beside each device in `ip/`, and doc/design_notes.md explains them.
+The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' returns 0.9 of that current to the OTA tail (D = 0.9), so the amplifier's bandwidth follows the load. M9 biases the replica TA, which sets the gate of the triode nulling transistor TM, so the resistance in series with CM falls roughly as 1/gmp. The sizes and their reasons are beside each device in `ip/`, and doc/design_notes.md explains them.
+
+The slew-enhancement path ponar_slew, which the specification names as later work, is in ip/ but not instantiated in ponar_core. It watches the loop error, ref_half against fb, through two small pairs of its own, and a fast excursion trips one side, which pulls the pass gate down, or pulls it up and shunts the surplus from vout. At light load its two sides fired in turn for good after en returned, after a 1 µs input ramp and after a line step, which gave the regulator a second operating state. Ten recorded attempts moved where the cycle starts, but none removed it at every corner and in every mismatch sample (doc/design_notes.md, Slew-enhancement path), so the regulator ships without the path, and the path's rows that miss without it stand in signoff/pending.
 
 ## Pins
 
@@ -31,47 +31,48 @@ The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' ret
 
 ## Results
 
-Every row from one `signoff run` of each configuration, from `.ci/run` on a clean clone of commit c20717c. The pass array, the error amplifier and the adaptive-bias mirror are drawn and extracted (capacitance only), and every bench of the regulator simulates them extracted with the other three blocks from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch rows, over 30 fixed-seed samples at each corner. The regulator's run ends SIGNOFF OPEN, because the four missed rows of the slew-enhancement path stand in signoff/pending, and the runs of the three drawn blocks end SIGNOFF PASS. doc/crossings.md gives the same rows at six corner crossings. The clean-clone run at commit 04179ff, after sign-off was shortened, gives every row below the same worst figure to the digits printed here and the same verdicts.
+Every row from one `signoff run` of each configuration, from `.ci/run` on a clean clone of commit 67d3b2c. The pass array, the error amplifier and the adaptive-bias mirror are drawn and extracted (capacitance only), and every bench of the regulator simulates them extracted with the nuller and the divider from their schematics; signoff's own table calls such a mixed run "on the schematic". The typical column is the tt corner (1.8 V, 27 C) and the worst column is the worst over the five corners and, for the mismatch rows, over 30 fixed-seed samples at each corner. The regulator's run ends SIGNOFF OPEN, because the six rows of the slew-enhancement path's benches that miss or cannot be measured without the path stand in signoff/pending, and the runs of the three drawn blocks end SIGNOFF PASS. doc/crossings.md gives the rows at six corner crossings from an earlier run, with the path in place.
 
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
-| function_typical: output error, enable and load sequence | ≤ 3 % | 0.14 % | | three blocks extracted | met |
-| function | ≤ 3 % | 0.14 % | 0.66 % (ss_hot) | three blocks extracted | met |
-| phase_margin at 0, 0.1, 1, 10 mA | ≥ 45° | 53.8° (0 mA) | 52.1° (ss_cold, 0 mA) | three blocks extracted | met |
-| gain_margin at 0, 0.1, 1, 10 mA | ≥ 10 dB | 19.4 dB (0.1 mA) | 16.5 dB (ff_cold, 0.1 mA) | three blocks extracted | met |
-| undershoot, 1 to 10 mA in 100 ns at 1.6 V | ≤ 150 mV | 111.0 mV | 147.9 mV (ss_hot) | three blocks extracted | met |
-| undershoot_stretch | ≤ 60 mV | 111.0 mV | 147.9 mV (ss_hot) | three blocks extracted | missed, stretch |
+| function_typical: output error, enable and load sequence | ≤ 3 % | 0.16 % | | three blocks extracted | met |
+| function | ≤ 3 % | 0.16 % | 0.64 % (ss_hot) | three blocks extracted | met |
+| phase_margin at 0, 0.1, 1, 10 mA | ≥ 45° | 54.0° (0 mA) | 52.3° (ss_cold, 0 mA) | three blocks extracted | met |
+| gain_margin at 0, 0.1, 1, 10 mA | ≥ 10 dB | 19.5 dB (0.1 mA) | 16.6 dB (ff_cold, 0.1 mA) | three blocks extracted | met |
+| undershoot, 1 to 10 mA in 100 ns at 1.6 V | ≤ 150 mV | 110.1 mV | 146.9 mV (ss_hot) | three blocks extracted | met |
+| undershoot_stretch | ≤ 60 mV | 110.1 mV | 146.9 mV (ss_hot) | three blocks extracted | missed, stretch |
 | vout_accuracy at 0 and 10 mA, 1.6 and 1.95 V | 1.164 to 1.236 V | 1.1984 V | 1.2028 V (ff_hot) | three blocks extracted | met |
-| vout_mismatch, mean ± 3σ | 1.164 to 1.236 V | 1.1780 to 1.2221 V | 1.1771 V (ff_cold), 1.2249 V (ff_hot) | three blocks extracted | met |
+| vout_mismatch, mean ± 3σ | 1.164 to 1.236 V | 1.1780 to 1.2220 V | 1.1771 V (ff_cold), 1.2249 V (ff_hot) | three blocks extracted | met |
 | dropout at 10 mA | ≤ 300 mV | 90.5 mV | 128.0 mV (ss_cold) | three blocks extracted | met |
-| psr at 1 MHz, 10 mA | ≥ 18 dB | 23.2 dB | 20.9 dB (ss_hot) | three blocks extracted | met |
-| psr_stretch | ≥ 28 dB | 23.2 dB | 20.9 dB (ss_hot) | three blocks extracted | missed, stretch |
-| efficiency at 10 mA | ≥ 97 % | 97.41 % | 97.35 % (ff_hot) | three blocks extracted | met |
-| quiescent_current at 0 mA, tt only | ≤ 90 µA | 27.6 µA | | three blocks extracted | met |
-| startup_settle, 10 µs ramp, 0 and 10 mA | ≤ 20 µs | 11.3 µs (10 mA) | 14.6 µs (ss_cold, 10 mA) | three blocks extracted | met |
-| startup_overshoot | ≤ 1.32 V | 1.216 V | 1.268 V (ff_hot, 0 mA) | three blocks extracted | met |
+| psr at 1 MHz, 10 mA | ≥ 18 dB | 23.3 dB | 20.9 dB (ss_hot) | three blocks extracted | met |
+| psr_stretch | ≥ 28 dB | 23.3 dB | 20.9 dB (ss_hot) | three blocks extracted | missed, stretch |
+| efficiency at 10 mA | ≥ 97 % | 97.42 % | 97.36 % (ff_hot) | three blocks extracted | met |
+| quiescent_current at 0 mA, tt only | ≤ 90 µA | 26.1 µA | | three blocks extracted | met |
+| startup_settle, 10 µs ramp, 0 and 10 mA | ≤ 20 µs | 11.4 µs (10 mA) | 14.6 µs (ss_cold, 10 mA) | three blocks extracted | met |
+| startup_overshoot | ≤ 1.32 V | 1.213 V | 1.266 V (ff_hot, 0 mA) | three blocks extracted | met |
 | startup_adaptive, I_AB over I_pass/100 | ≥ 0.5 | 0.85 | 0.76 (ss_cold) | three blocks extracted | met |
 | sense_ratio B at 1 and 10 mA (drawn array alone) | 95 to 105 | 101.1 to 101.7 | 97.98 (ff_hot, 1 mA), 103.33 (ff_cold, 10 mA) | extracted array | met |
-| model_agreement: model against transistors, PM at 1 and 10 mA | ≤ 5° | 2.93° (1 mA) | 3.16° (ff_hot, 1 mA) | model, parameters from the three blocks extracted | met |
+| model_agreement: model against transistors, PM at 1 and 10 mA | ≤ 5° | 2.83° (1 mA) | 3.19° (ff_hot, 1 mA) | model, parameters from the three blocks extracted | met |
 | routh_hurwitz: failing points from 0 to 11 mA, sink and resistor | 0 | 0 | 0 | model, parameters from the three blocks extracted | met |
 
-The project's own rows follow. enable_off judges the output with en low. The next seven judge the slew-enhancement path: steps from true zero load and the release back to zero at 1.6 V, an input step from 1.6 to 1.95 V and back in 100 ns, and the idle current of the path's output devices. efficiency_mismatch takes the efficiency over mismatch, and the last two rows judge the amplifier and the mirror alone, extracted, at the regulator's own operating point of each corner.
+The project's own rows follow. enable_off judges the output with en low, and enable_return the output over the last 10 µs of the 25 µs after en returns. The next seven were written for the slew-enhancement path and now judge the regulator without it: steps from true zero load and the release back to zero at 1.6 V, an input step from 1.6 to 1.95 V and back in 100 ns, and the idle current of the path's output devices, which has nothing to read. efficiency_mismatch takes the efficiency over mismatch, and the last two rows judge the amplifier and the mirror alone, extracted, at the regulator's own operating point of each corner.
 
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
-| enable_off: output with en low at 0.1 and 10 mA | ≤ 50 mV | 2.9 mV | 17.3 mV (ff_hot, 0.1 mA) | three blocks extracted | met |
-| step_zero_dip, 0 to 10 mA in 100 ns | ≤ 200 mV | 401.1 mV | 676.4 mV (ss_hot) | three blocks extracted | missed, pending |
-| step_zero_small_dip, 0 to 1 mA in 100 ns | ≤ 100 mV | 182.9 mV | 236.8 mV (ss_hot) | three blocks extracted | missed, pending |
-| release_peak, 10 mA to zero in 100 ns | ≤ 1.32 V | 1.404 V | 1.451 V (ss_hot) | three blocks extracted | missed, pending |
-| step_ringing, from 5 µs after each edge, 1 and 10 mA | ≤ 5 mV | 2.3 mV | 3.6 mV (ss_hot, 1 mA) | three blocks extracted | met |
-| line_step, 0 and 10 mA | ≤ 60 mV | 138.9 mV | 146.2 mV (ff_cold, 0 mA) | three blocks extracted | missed, pending |
+| enable_off: output with en low at 0.1 and 10 mA | ≤ 50 mV | 2.8 mV | 13.2 mV (ff_hot, 0.1 mA) | three blocks extracted | met |
+| enable_return: output error after en returns, 0.1 and 10 mA | ≤ 3 % | 0.17 % (10 mA) | 0.40 % (ss_hot, 0.1 mA) | three blocks extracted | met |
+| step_zero_dip, 0 to 10 mA in 100 ns | ≤ 200 mV | 744.7 mV | 935.4 mV (ss_hot) | three blocks extracted | missed, pending |
+| step_zero_small_dip, 0 to 1 mA in 100 ns | ≤ 100 mV | 369.7 mV | 458.8 mV (ff_hot) | three blocks extracted | missed, pending |
+| release_peak, 10 mA to zero in 100 ns | ≤ 1.32 V | 1.428 V | 1.484 V (ss_hot) | three blocks extracted | missed, pending |
+| step_ringing, from 5 µs after each edge, 1 and 10 mA | ≤ 5 mV | 4.3 mV (10 mA) | 23.3 mV (ss_hot, 10 mA) | three blocks extracted | missed, pending |
+| line_step, 0 and 10 mA | ≤ 60 mV | 143.2 mV | 167.8 mV (ff_cold, 0 mA) | three blocks extracted | missed, pending |
 | line_step_settle, within 1 % | ≤ 5 µs | 3.6 µs | 4.1 µs (ss_hot, 0 mA) | three blocks extracted | met |
-| slew_idle_na, mean + 3σ of 30 samples, 0 and 10 mA | ≤ 10 nA | 0.01 nA | 6.94 nA (ff_hot, 0 mA) | three blocks extracted | met |
-| efficiency_mismatch, mean − 3σ of 30 samples at 10 mA | ≥ 97 % | 97.21 % | 97.18 % (ff_hot) | three blocks extracted | met |
+| slew_idle_na, mean + 3σ of 30 samples, 0 and 10 mA | ≤ 10 nA | | | no path devices | not measured, pending |
+| efficiency_mismatch, mean − 3σ of 30 samples at 10 mA | ≥ 97 % | 97.23 % | 97.19 % (ff_hot) | three blocks extracted | met |
 | ota_offset, mean ± 3σ of 30 samples at the zero-load and full-load tails | −7 to 7 mV | −4.77 to 4.93 mV | −5.06 mV (ff_cold, 0 mA), 5.43 mV (ss_cold, 0 mA) | extracted amplifier alone | met |
 | abl_ratio D, mean ± 3σ of 30 samples at 10 and 100 µA of sense current | 0.5 to 1.2 | 0.689 to 1.117 | 0.607 (ss_cold, 10 µA), 1.153 (ff_cold, 10 µA) | extracted mirror alone | met |
 
-The missed rows and their attempts are in doc/design_notes.md (Slew-enhancement path). The path's detectors answer in 25 to 100 ns from their sub-microampere bias, which is too slow for a 100 ns edge on 100 pF, so the path shortens the zero-load dip by about a quarter (937 to 674 mV at ss_hot, before the amplifier and mirror were drawn) and lowers the release peak only a little (1.480 to 1.448 V). Its phase-margin effect is 0.17° at most (doc/slew_margin.md), and it adds 0.7 to 0.8 µA of supply current.
+The missed rows and the attempts at them are in doc/design_notes.md (Slew-enhancement path). In the sign-off run at commit c20717c, with the path in place, the zero-load dip read 676.4 mV, the release peak 1.451 V, the ringing 3.6 mV and the zero-load line step 146.2 mV, all at their worst corner. The path's detectors answer in 25 to 100 ns, which is too slow for a 100 ns edge on 100 pF. Without the path the output returns from a release at zero load through the divider's 10 µA alone, which step_ringing misses at ss_hot and ff_hot.
 
 Three blocks are drawn, each by a short klayout.db script in layout/, and every bench of the regulator simulates their extracted netlists (capacitance only). Each passes the kit's KLayout DRC deck, Magic's full DRC and netgen LVS in its own configuration. The areas are signoff's figures from `signoff run signoff/BLOCK.toml`.
 
@@ -81,7 +82,7 @@ Three blocks are drawn, each by a short klayout.db script in layout/, and every 
 | ponar_ota | the pair as ABBA rows with dummies on its own well, loads and mirrors as rows of the 55/1 µm unit that draw b = 0.5, the flip mirror as one interdigitated array, bias and enable beside them | 4113.0 µm² (37.7 × 109.0 µm) |
 | ponar_abl | M6, M7, M7c and M9 as one row of the 2.5/0.5 µm unit, M8 and M8' as one row of the 1.25/1 µm unit with M8 at the centre, enable and replica bias beside them | 505.9 µm² |
 
-The other three blocks are not drawn. The slew-enhancement path's device area is an estimated 301 µm², gates and its one 25 µm² MIM capacitor summed from its netlist by scripts/datasheet.py without wiring or spacing (doc/datasheet_runs.md).
+The nuller and the divider are not drawn, and their areas are estimates summed from their netlists by scripts/datasheet.py (doc/datasheet_runs.md).
 
 | ponar_pass | ponar_ota | ponar_abl |
 |---|---|---|
@@ -91,7 +92,7 @@ Each picture was made by `$PYTHON_EXE layout/BLOCK.py --png doc/BLOCK_layout.png
 
 The datasheet, doc/datasheet.md, gives every row at every corner, the main curves, the area and the changes from the published design.
 
-Six planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row. tests/faults/abl_mirror_decade.patch gives M8' ten times its units in the schematic and the layout script, which raises the adaptive-loop gain that the model bench extracts, and must fail the routh_hurwitz row. tests/faults/slew_pullup_wide.patch draws the slew path's gate pull-up at ten times its diode, so that it drives the pass gate past its zero-load point after a release, and must fail the step_ringing row. tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS. tests/faults/ota_pair_grouped.patch draws each row of the amplifier's input pair as ten M1 units and then ten M1' units, and tests/faults/abl_m8_grouped.patch moves M8 to one end of its row. Both still pass DRC and LVS, and the layout tests must fail on them.
+Five planted faults are run by signoff in copies of the project on every sign-off run. tests/faults/cf_on_ground.patch puts CF between fb_div and vss and must fail the psr row. tests/faults/abl_mirror_decade.patch gives M8' ten times its units in the schematic and the layout script, which raises the adaptive-loop gain that the model bench extracts, and must fail the routh_hurwitz row. tests/faults/layout_sense_unit_on_vout.patch draws the sense pair's drain onto the vout bus and must fail LVS. tests/faults/ota_pair_grouped.patch draws each row of the amplifier's input pair as ten M1 units and then ten M1' units, and tests/faults/abl_m8_grouped.patch moves M8 to one end of its row. Both still pass DRC and LVS, and the layout tests must fail on them.
 
 signoff/pending lists what is not built or not met, with the reason, and CI prints it on every run.
 
@@ -109,11 +110,11 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `python3 scripts/block_oppoints.py` | writes the regulator's operating point at each corner into the corner params of signoff/ponar_ota.toml and signoff/ponar_abl.toml, after a change that moves the gate, the tail or ref_half |
 | `make devices` | the device sheet at the five corners, written to doc/device_sheet.md |
 | `make sweep` | the compensation sweep of doc/compensation_sweep.md, a few minutes |
-| `make slew_margin` | the phase margin with and without the slew-enhancement path at every corner and load, written to doc/slew_margin.md, under a minute on 8 cores |
+| `make slew_margin` | the phase margin with and without the slew-enhancement path at every corner and load, written to doc/slew_margin.md; it stops with a message while ponar_core has no instance of the path |
 | `make times` | every bench of every configuration timed at each corner, one bench at a time, with the table sorted by CPU time, about 11 minutes on 8 cores |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 25 minutes on 3 cores; run `make signoff` first, because the results table is read from its reports |
 
-One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. A clean clone of commit 04179ff with an empty HOME took 14 min 31 s on 8 cores and 82.7 CPU-minutes of user time (`/usr/bin/time` on the whole of `.ci/run`). The regulator's rows took 601 s of it and its three planted faults 261 s, while the drawn blocks' configurations ran beside them on one core each. The costliest benches at their slowest corner are enable (185 s at ff_cold, where the output never settles after en returns at 0.1 mA), model (108 s at ss_cold for its sweep and two agreement runs), step_zero (36 s at ss_hot), line_step (35 s at tt) and quiescent (29 s at ss_cold for two loads with two samples each). The whole table, and what was done to shorten sign-off, are in doc/design_notes.md (Sign-off time).
+One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. A clean clone of commit CI_COMMIT with an empty HOME took CI_WALL on 8 cores and CI_CPU CPU-minutes of user time (`/usr/bin/time` on the whole of `.ci/run`). The regulator's rows took CI_ROWS s of it and its two planted faults CI_FAULTS s, while the drawn blocks' configurations ran beside them on one core each. The costliest benches at their slowest corner are model (139 s at ss_cold for its sweep and two agreement runs), dc (40 s at ss_cold for two supplies with two samples each), line_step (37 s at ss_hot), load_step (35 s at ss_cold) and loop (34 s at ss_cold for four loads), and enable takes 21 s (`make times` at commit 67d3b2c, CPU seconds). The whole table, and what was done to shorten sign-off, are in doc/design_notes.md (Sign-off time).
 
 ## Layout of the repository
 

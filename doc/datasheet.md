@@ -2,7 +2,7 @@
 
 PONAR regulates a 1.2 V rail from a 1.6 to 1.95 V input for loads of 0 to 10 mA, over −40 to 125 °C, with no capacitor of its own on the output. It is meant for the clock and data recovery domain of an optical-link transceiver, whose 100 pF of on-chip MIM capacitance is the only load capacitance it needs. The loop is the adaptively biased LDO with simple Miller compensation and an adaptive nulling resistor (SMCANR) of "An Output-Capacitor-Free Adaptively Biased LDO Regulator with Robust Frequency Compensation in 0.13 µm CMOS for SoC Application" (Han, Burger and Huang, Section II), built with nfet_01v8 and pfet_01v8. It holds at least 45° of phase margin from no load to full load at every corner.
 
-Every figure below names the run that made it. "Extracted" means the drawn pass array, error amplifier and adaptive-bias mirror extracted from their layouts (capacitance only) with the other three blocks from their schematics, "model" means the Verilog-A loop of model/ponar.va with its parameters taken from that same netlist, and "estimate" marks a figure that rests on an assumption stated beside it.
+Every figure below names the run that made it. "Extracted" means the drawn pass array, error amplifier and adaptive-bias mirror extracted from their layouts (capacitance only) with the nuller and the divider from their schematics, "model" means the Verilog-A loop of model/ponar.va with its parameters taken from that same netlist, and "estimate" marks a figure that rests on an assumption stated beside it.
 
 ## Block diagram
 
@@ -16,13 +16,11 @@ Every figure below names the run that made it. "Extracted" means the drawn pass 
               │                            │ i9
               │                            ▼
             vout ◄──── ponar_nuller (CM, RM ∥ TM, TA, RA) ◄──── gate
-
- ref_half, fb ──► ponar_slew (dip and rise detectors) ──► gate pull-down, gate pull-up, vout shunt
 ```
 
 The OTA compares vout/4 with half of vref at 0.3 V and drives the gate of the PMOS pass device Mp, 200 units of 6/0.18 µm. The sense copy M4 (two units, so B = 100) carries I_pass/100 through the cascode M5, which holds M4's drain at the output voltage, into M6. M7, M8 and M8' return 0.9 of that current to the OTA's tail (D = 0.9), so the amplifier's bias, and with it the loop's bandwidth, follows the load on top of an 8 µA fixed tail. M9 feeds the replica TA and RA, which set the gate of the triode transistor TM, so the resistance in series with the 3 pF Miller capacitor CM falls roughly as 1/gmp and the compensating zero follows the output pole. A 20 pF feed-forward capacitor across the upper divider resistor makes the feedback factor close to 1 above a few hundred kilohertz.
 
-The slew-enhancement path ponar_slew compares ref_half with fb in two small pairs of its own. When a fast excursion of the output trips one of them, it pulls the pass gate down, or pulls it up and shunts the surplus from vout to vss, through bounded class-B mirrors that carry a few nanoamperes at rest. It draws under 1 µA and takes its bias from the ibias pin, so en low turns it off. Its detectors answer in 25 to 100 ns, which shortens the dip of a step out of zero load by about a quarter at ss_hot but does not reach the project's own rows for those steps (see below).
+The regulator has no slew-enhancement path. The path ponar_slew, kept in ip/, compares ref_half with fb in two small pairs of its own and kicks the pass gate down, or pulls it up and shunts vout, when a fast excursion trips one of them. At light load its two sides fired in turn for good after en returned or a line step, in some corners and mismatch samples even after ten attempts to bound them, so it is not instantiated (design notes, Slew-enhancement path).
 
 ## Pins
 
@@ -49,41 +47,42 @@ The slew-enhancement path ponar_slew compares ref_half with fb in two small pair
 
 ## Results at every corner
 
-The corners are tt (1.8 V, 27 °C), ss_cold (1.6 V, −40 °C), ss_hot (1.6 V, 125 °C), ff_cold (1.95 V, −40 °C) and ff_hot (1.95 V, 125 °C), with high resistors and capacitors on the slow corners and low ones on the fast corners. `enable_off` is the project's own row. The sense ratio comes from the drawn array's own configuration, which simulates the array alone with a servo on its gate.
+The corners are tt (1.8 V, 27 °C), ss_cold (1.6 V, −40 °C), ss_hot (1.6 V, 125 °C), ff_cold (1.95 V, −40 °C) and ff_hot (1.95 V, 125 °C), with high resistors and capacitors on the slow corners and low ones on the fast corners. The rows from `enable_off` to `efficiency_mismatch` are the project's own: `enable_off` judges the output with en low and `enable_return` the output over the last 10 µs of the 25 µs after en returns, and the six rows after them were written for the slew-enhancement path, which is not instantiated, so `slew_idle_na` has no devices to read. The sense ratio comes from the drawn array's own configuration, which simulates the array alone with a servo on its gate.
 
 <!-- results: generated by scripts/datasheet_results.py (make datasheet), do not edit -->
 
-From `signoff run signoff/ponar.toml` (SIGNOFF OPEN, report written 2026-12-25 00:02 UTC), `signoff run signoff/ponar_pass.toml` (SIGNOFF PASS, report written 2026-12-25 00:03 UTC), `signoff run signoff/ponar_ota.toml` (SIGNOFF PASS, report written 2026-12-25 00:03 UTC), `signoff run signoff/ponar_abl.toml` (SIGNOFF PASS, report written 2026-12-25 00:02 UTC), read from build/signoff/NAME/spec/values.csv when this table was generated at commit c20717c. Each cell is the value nearest the limit at that corner over the row's loads and supplies (and, for the mismatch rows, their 3σ bounds over 30 samples). The regulator's transistor rows simulate the extracted pass array, error amplifier and adaptive-bias mirror with the other three blocks from their schematics, which signoff's own table calls "schematic". The amplifier's and the mirror's own rows simulate that block alone, extracted, at the regulator's operating point of each corner.
+From `signoff run signoff/ponar.toml` (SIGNOFF OPEN, report written 2026-12-26 01:39 UTC), `signoff run signoff/ponar_pass.toml` (SIGNOFF PASS, report written 2026-12-26 01:23 UTC), `signoff run signoff/ponar_ota.toml` (SIGNOFF PASS, report written 2026-12-26 01:46 UTC), `signoff run signoff/ponar_abl.toml` (SIGNOFF PASS, report written 2026-12-26 01:44 UTC), read from build/signoff/NAME/spec/values.csv when this table was generated at commit 84bfa64 with uncommitted changes. Each cell is the value nearest the limit at that corner over the row's loads and supplies (and, for the mismatch rows, their 3σ bounds over 30 samples). The regulator's transistor rows simulate the extracted pass array, error amplifier and adaptive-bias mirror with the nuller and the divider from their schematics, which signoff's own table calls "schematic". The amplifier's and the mirror's own rows simulate that block alone, extracted, at the regulator's operating point of each corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | ≤ 3 % | 0.140 |  |  |  |  | extracted pass array, amplifier and mirror | met |
-| function | ≤ 3 % | 0.140 | 0.601 | 0.664 | 0.162 | 0.233 | extracted pass array, amplifier and mirror | met |
-| phase_margin | ≥ 45 deg | 53.8 | 52.1 | 53.0 | 55.6 | 56.3 | extracted pass array, amplifier and mirror | met |
-| gain_margin | ≥ 10 dB | 19.4 | 20.7 | 18.7 | 16.5 | 17.2 | extracted pass array, amplifier and mirror | met |
-| undershoot | ≤ 150 mV | 111.0 | 89.3 | 147.9 | 83.5 | 143.5 | extracted pass array, amplifier and mirror | met |
-| undershoot_stretch | ≤ 60 mV | 111.0 | 89.3 | 147.9 | 83.5 | 143.5 | extracted pass array, amplifier and mirror | missed (stretch, gates nothing) |
-| vout_accuracy | 1.164 to 1.236 V | 1.1984 to 1.1984 | 1.1984 to 1.2008 | 1.2016 to 1.2018 | 1.1981 to 1.1990 | 1.2023 to 1.2028 | extracted pass array, amplifier and mirror | met |
-| vout_mismatch | 1.164 to 1.236 V | 1.1780 to 1.2221 | 1.1777 to 1.2236 | 1.1792 to 1.2228 | 1.1771 to 1.2224 | 1.1785 to 1.2249 | extracted pass array, amplifier and mirror | met |
+| function_typical | ≤ 3 % | 0.162 |  |  |  |  | extracted pass array, amplifier and mirror | met |
+| function | ≤ 3 % | 0.162 | 0.572 | 0.643 | 0.162 | 0.235 | extracted pass array, amplifier and mirror | met |
+| phase_margin | ≥ 45 deg | 54.0 | 52.3 | 53.2 | 55.8 | 56.5 | extracted pass array, amplifier and mirror | met |
+| gain_margin | ≥ 10 dB | 19.5 | 20.7 | 19.4 | 16.6 | 17.3 | extracted pass array, amplifier and mirror | met |
+| undershoot | ≤ 150 mV | 110.1 | 88.4 | 146.9 | 82.7 | 142.0 | extracted pass array, amplifier and mirror | met |
+| undershoot_stretch | ≤ 60 mV | 110.1 | 88.4 | 146.9 | 82.7 | 142.0 | extracted pass array, amplifier and mirror | missed (stretch, gates nothing) |
+| vout_accuracy | 1.164 to 1.236 V | 1.1984 to 1.1984 | 1.1984 to 1.2008 | 1.2016 to 1.2017 | 1.1981 to 1.1990 | 1.2023 to 1.2028 | extracted pass array, amplifier and mirror | met |
+| vout_mismatch | 1.164 to 1.236 V | 1.1780 to 1.2221 | 1.1777 to 1.2236 | 1.1792 to 1.2227 | 1.1771 to 1.2224 | 1.1785 to 1.2249 | extracted pass array, amplifier and mirror | met |
 | dropout | ≤ 300 mV | 90.5 | 128.0 | 87.1 | 89.4 | 70.3 | extracted pass array, amplifier and mirror | met |
-| psr | ≥ 18 dB | 23.2 | 23.0 | 20.9 | 25.5 | 22.6 | extracted pass array, amplifier and mirror | met |
-| psr_stretch | ≥ 28 dB | 23.2 | 23.0 | 20.9 | 25.5 | 22.6 | extracted pass array, amplifier and mirror | missed (stretch, gates nothing) |
-| efficiency | ≥ 97 % | 97.406 | 97.562 | 97.429 | 97.408 | 97.349 | extracted pass array, amplifier and mirror | met |
-| quiescent_current | ≤ 90 uA | 27.6 |  |  |  |  | extracted pass array, amplifier and mirror | met |
-| startup_settle | ≤ 20 us | 11.3 | 14.6 | 13.4 | 10.4 | 11.3 | extracted pass array, amplifier and mirror | met |
-| startup_overshoot | ≤ 1.32 V | 1.2160 | 1.2008 | 1.2016 | 1.2353 | 1.2677 | extracted pass array, amplifier and mirror | met |
+| psr | ≥ 18 dB | 23.3 | 23.1 | 20.9 | 25.6 | 22.7 | extracted pass array, amplifier and mirror | met |
+| psr_stretch | ≥ 28 dB | 23.3 | 23.1 | 20.9 | 25.6 | 22.7 | extracted pass array, amplifier and mirror | missed (stretch, gates nothing) |
+| efficiency | ≥ 97 % | 97.420 | 97.580 | 97.441 | 97.425 | 97.362 | extracted pass array, amplifier and mirror | met |
+| quiescent_current | ≤ 90 uA | 26.1 |  |  |  |  | extracted pass array, amplifier and mirror | met |
+| startup_settle | ≤ 20 us | 11.4 | 14.6 | 13.4 | 10.4 | 11.2 | extracted pass array, amplifier and mirror | met |
+| startup_overshoot | ≤ 1.32 V | 1.2135 | 1.2008 | 1.2015 | 1.2342 | 1.2657 | extracted pass array, amplifier and mirror | met |
 | startup_adaptive | ≥ 0.5 | 0.851 | 0.760 | 0.847 | 0.845 | 0.879 | extracted pass array, amplifier and mirror | met |
-| model_agreement | ≤ 5 deg | 2.93 | 2.86 | 1.83 | 2.50 | 3.16 | model, parameters from the extracted pass array, amplifier and mirror | met |
+| model_agreement | ≤ 5 deg | 2.83 | 2.86 | 1.86 | 2.49 | 3.19 | model, parameters from the extracted pass array, amplifier and mirror | met |
 | routh_hurwitz | ≤ 0 | 0 | 0 | 0 | 0 | 0 | model, parameters from the extracted pass array, amplifier and mirror | met |
-| enable_off | ≤ 50 mV | 2.9 | 5.8 | 6.7 | 1.2 | 17.3 | extracted pass array, amplifier and mirror | met |
-| step_zero_dip | ≤ 200 mV | 401.1 | 297.2 | 676.4 | 270.0 | 512.6 | extracted pass array, amplifier and mirror | missed |
-| step_zero_small_dip | ≤ 100 mV | 182.9 | 136.5 | 236.8 | 150.2 | 211.3 | extracted pass array, amplifier and mirror | missed |
-| release_peak | ≤ 1.32 V | 1.4040 | 1.3689 | 1.4509 | 1.3627 | 1.4442 | extracted pass array, amplifier and mirror | missed |
-| step_ringing | ≤ 5 mV | 2.3 | 2.1 | 3.6 | 1.3 | 2.6 | extracted pass array, amplifier and mirror | met |
-| line_step | ≤ 60 mV | 138.9 | 140.1 | 130.7 | 146.2 | 141.3 | extracted pass array, amplifier and mirror | missed |
-| line_step_settle | ≤ 5 us | 3.6 | 3.9 | 4.1 | 3.0 | 3.0 | extracted pass array, amplifier and mirror | met |
-| slew_idle_na | ≤ 10 nA | 0.014 | 0.000 | 0.912 | 0.000 | 6.943 | extracted pass array, amplifier and mirror | met |
-| efficiency_mismatch | ≥ 97 % | 97.212 | 97.371 | 97.272 | 97.180 | 97.179 | extracted pass array, amplifier and mirror | met |
+| enable_off | ≤ 50 mV | 2.8 | 5.8 | 6.5 | 1.2 | 13.2 | extracted pass array, amplifier and mirror | met |
+| enable_return | ≤ 3 % | 0.170 | 0.282 | 0.400 | 0.165 | 0.109 | extracted pass array, amplifier and mirror | met |
+| step_zero_dip | ≤ 200 mV | 744.7 | 593.4 | 935.4 | 558.4 | 915.6 | extracted pass array, amplifier and mirror | missed |
+| step_zero_small_dip | ≤ 100 mV | 369.7 | 298.9 | 450.5 | 277.8 | 458.8 | extracted pass array, amplifier and mirror | missed |
+| release_peak | ≤ 1.32 V | 1.4284 | 1.3879 | 1.4839 | 1.3808 | 1.4826 | extracted pass array, amplifier and mirror | missed |
+| step_ringing | ≤ 5 mV | 4.3 | 3.9 | 23.3 | 1.5 | 8.4 | extracted pass array, amplifier and mirror | missed |
+| line_step | ≤ 60 mV | 143.2 | 152.8 | 129.9 | 167.8 | 140.9 | extracted pass array, amplifier and mirror | missed |
+| line_step_settle | ≤ 5 us | 3.6 | 3.9 | 4.1 | 3.0 | 2.9 | extracted pass array, amplifier and mirror | met |
+| slew_idle_na | ≤ 10 nA |  |  |  |  |  | extracted pass array, amplifier and mirror | not measured, pending |
+| efficiency_mismatch | ≥ 97 % | 97.226 | 97.388 | 97.285 | 97.196 | 97.191 | extracted pass array, amplifier and mirror | met |
 | sense_ratio | 95 to 105 | 101.056 to 101.710 | 102.366 to 102.543 | 100.118 to 101.176 | 103.099 to 103.327 | 97.977 to 100.399 | extracted array | met |
 | ota_offset | -7 to 7 mV | -4.8 to 4.9 | -4.9 to 5.4 | -4.6 to 4.7 | -5.1 to 5.3 | -4.5 to 5.1 | extracted amplifier alone | met |
 | abl_ratio | 0.5 to 1.2 | 0.689 to 1.117 | 0.607 to 1.072 | 0.738 to 1.082 | 0.644 to 1.153 | 0.740 to 1.091 | extracted mirror alone | met |
@@ -136,11 +135,11 @@ Output noise density at 0, 1 and 10 mA, tt, an estimate from `.noise` with every
 
 ![Load steps from zero load](datasheet_zero_step.png)
 
-From zero load the loop is slow (tail 8 µA, crossover about 0.5 MHz), so a step out of zero load dips far more than the judged 1 to 10 mA step, and the slew-enhancement path picks up only part of it. The project's own rows for these steps are missed and stand in signoff/pending: a 0 to 10 mA step in 100 ns at 1.6 V dips 270 to 676 mV (200 mV aim), a 0 to 1 mA step 137 to 237 mV (100 mV aim), and the release from 10 mA to zero peaks at 1.363 to 1.451 V (1.32 V aim), the worst at ss_hot every time (extracted, the sign-off run of the results table). Before the amplifier and mirror were drawn, and without the path, the same steps dipped 572 to 937 mV and peaked at up to 1.480 V. Once the pass gate has caught up, the 0 to 10 mA step overshoots within about 100 ns of the dip, to 1.423 V at ss_hot and 1.355 V at tt at 1.6 V, which no row judges (copies of the step_zero bench with a maximum taken from 3 to 5 µs; before the amplifier and mirror were drawn it read 1.483 V and 1.402 V with the path and 1.386 V and 1.355 V without it). The output then settles without ringing, within 3.6 mV peak to peak from 5 µs after each edge (same run). A domain that switches on from zero load must tolerate the dip or keep a minimum load. doc/datasheet_runs.md has the waveforms' table at the input of each corner.
+From zero load the loop is slow (tail 8 µA, crossover about 0.5 MHz), so a step out of zero load dips far more than the judged 1 to 10 mA step. The regulator has no slew-enhancement path, and the project's own rows for these steps are missed and stand in signoff/pending: a 0 to 10 mA step in 100 ns at 1.6 V dips 558 to 935 mV (200 mV aim), a 0 to 1 mA step 278 to 459 mV (100 mV aim), and the release from 10 mA to zero peaks at 1.381 to 1.484 V (1.32 V aim), the worst at ss_hot except the 0 to 1 mA dip, worst at ff_hot (extracted, the sign-off run of the results table). After the release the output comes down from its peak through the divider's 10 µA alone, so from 5 µs after the edge it still moves by 23.3 mV at ss_hot and 8.4 mV at ff_hot, over the 5 mV of the step_ringing row (same run). Once the pass gate has caught up, the 0 to 10 mA step peaks at 1.207 V at tt and 1.203 V at ss_hot, within 9 mV of its level at 10 mA (1.6 V; a copy of the step_zero bench with a maximum taken from 2.1 to 5 µs, `signoff sim signoff/ponar.toml step_zero --corner tt --at vdd=1.6 --at iload=10m` and the same at ss_hot, commit 84bfa64). A domain that switches on from zero load must tolerate the dip or keep a minimum load. doc/datasheet_runs.md has the waveforms' table at the input of each corner.
 
 ![Line step](datasheet_line_step.png)
 
-An input step from 1.6 to 1.95 V in 100 ns moves the output by 131 to 146 mV at zero load and by 38 to 57 mV at 10 mA, and the output is back within 1 % by 4.1 µs (extracted, the sign-off run of the results table). The zero-load figure misses the project's 60 mV row.
+An input step from 1.6 to 1.95 V in 100 ns moves the output by 130 to 168 mV at zero load and by 37 to 56 mV at 10 mA, and the output is back within 1 % by 4.1 µs (extracted, the sign-off run of the results table). The zero-load figure misses the project's 60 mV row.
 
 ## Loop model
 
@@ -155,7 +154,6 @@ model/ponar.va carries the paper's small-signal loop (gm1, ro3, CAB, gmp, Ro, K,
 | ponar_abl | drawn layout, signoff's area figure | 505.9 µm² |
 | ponar_nuller | estimate, gates, poly resistors and MIM | 1745 µm² |
 | ponar_divider | estimate, poly resistors and MIM | 13914 µm² |
-| ponar_slew | estimate, gates and MIM | 301 µm² |
 
 The drawn figures are from `signoff run signoff/BLOCK.toml` for each drawn block, and the estimates are device areas summed from the netlists in ip/ by scripts/datasheet.py, without wiring, spacing, wells or guard rings (doc/datasheet_runs.md).
 
@@ -182,11 +180,11 @@ The published figures are those of Section III of the paper.
 | nulling resistor | RM with TM in triode | RM 50 kΩ, TM 360/0.18 µm, TA two 1/0.18 µm units (the unit of M5) | R'M near (1 + CL/CM)/gmp from 1 to 10 mA, and TA matches M5 so that M4's drain follows the output |
 | adaptive-loop gain K | changes sign between 10 and 11 mA (Fig. 3) | between 1.03 and 1.17 with a current sink, up to 3.7 with a resistive load, never negative | M8' returns the sense current to the common tail, so it reaches the gate only through the difference between the OTA's halves |
 | enable | none | en pin: pass gate, both tails, flip mirror and the adaptive mirror to vin | the domain is switched off under load |
-| slew enhancement | none | ponar_slew: dip and rise detectors on the loop error, gate pull-down, gate pull-up and vout shunt, class B | the domain wakes from zero load, where the adaptive tail is smallest |
-| phase margin at 10 mA | 74° | 62.9° at tt, 61.7° worst (loop bench, extracted) | the OTA's mirror pole (see flip mirror) |
+| slew enhancement | none | none; ponar_slew, dip and rise detectors on the loop error, is in ip/ but not instantiated | its two sides fired in turn for good at light load |
+| phase margin at 10 mA | 74° | 62.8° at tt, 61.6° worst (loop bench, extracted) | the OTA's mirror pole (see flip mirror) |
 | crossover at 10 mA | 59 MHz | about 14 MHz at tt | CM 3 pF and b = 0.5 for undershoot and rejection with an 8 µA tail |
-| undershoot, 1 to 10 mA in 100 ns | 30.3 mV | 111.0 mV at tt, 147.9 mV worst | lower crossover; within the 150 mV row, not the 60 mV stretch row |
-| rejection at 1 MHz, 10 mA | 29.9 dB | 23.2 dB at tt, 20.9 dB worst | lower crossover; within the 18 dB row, not the 28 dB stretch row |
-| current efficiency at 10 mA | 98.2 % | 97.41 % at tt, 97.35 % worst, 97.18 % at mean − 3σ | sense and adaptive currents at B = 100 and D = 0.9, with the 8 µA tail |
+| undershoot, 1 to 10 mA in 100 ns | 30.3 mV | 110.1 mV at tt, 146.9 mV worst | lower crossover; within the 150 mV row, not the 60 mV stretch row |
+| rejection at 1 MHz, 10 mA | 29.9 dB | 23.3 dB at tt, 20.9 dB worst | lower crossover; within the 18 dB row, not the 28 dB stretch row |
+| current efficiency at 10 mA | 98.2 % | 97.42 % at tt, 97.36 % worst, 97.19 % at mean − 3σ | sense and adaptive currents at B = 100 and D = 0.9, with the 8 µA tail |
 
 The PONAR figures in the last five lines are from the sign-off run of the results table above (extracted).

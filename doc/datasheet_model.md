@@ -6,13 +6,13 @@ layouts and the other blocks from their schematics. The transistor rows simulate
 
 | load | supply rejection at 1 MHz, model | same, transistors |
 |---|---|---|
-| 0 mA | 9.7 dB | 11.6 dB |
-| 1 mA | 9.8 dB | 10.1 dB |
-| 10 mA | 22.4 dB | 23.2 dB |
+| 0 mA | 9.7 dB | 11.7 dB |
+| 1 mA | 9.8 dB | 10.2 dB |
+| 10 mA | 22.4 dB | 23.3 dB |
 
 | load | line regulation, model | same, transistors (1.6 to 1.95 V) |
 |---|---|---|
-| 0 mA | 0.318 mV/V | 0.238 mV/V |
+| 0 mA | 0.318 mV/V | 0.237 mV/V |
 | 1 mA | 0.223 mV/V | 0.163 mV/V |
 | 10 mA | 0.212 mV/V | 0.144 mV/V |
 

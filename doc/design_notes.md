@@ -2,7 +2,7 @@
 
 PONAR regulates 1.2 V from a 1.6 to 1.95 V input with a 200-unit PMOS pass device, a class-A current-mirror OTA that compares vout/4 with vref/2 at 0.3 V, and the adaptive-bias loop of "An Output-Capacitor-Free Adaptively Biased LDO Regulator with Robust Frequency Compensation in 0.13 µm CMOS for SoC Application" (Section II). The sense copy M4 returns I_pass/100 through M6, M7 and M8 to the OTA tail, so the amplifier's bandwidth grows with the load. The Miller capacitor CM reaches the output through RM in parallel with the triode PMOS TM, whose gate follows the replica TA, so the nulling resistor falls with load as 1/gmp does. These notes keep the reasoning behind the sizes, the sweep that chose the compensation, and every design failure met on the way, with its cause and fix.
 
-The pass array, the error amplifier and the adaptive-bias mirror are drawn (layout/) and every bench of the sign-off runs on their extracted netlists, with the other three blocks, the slew-enhancement path among them, from their schematics. Until the amplifier and the mirror were drawn only the array was extracted, and figures of that time say so. Figures before failure 9 below are from the schematic netlists of that time. Later figures say which netlist they come from. Unless a line says otherwise a figure was made by `signoff sim signoff/ponar.toml BENCH --corner CORNER` for one bench (`--schematic` where the line says schematic), or by `signoff run signoff/ponar.toml` for the table of all corners, and variants ran the same way on edited copies of `ip/`. Figures marked (plain) come from exploratory ngspice decks that load the kit's corner files the way signoff does, around edited copies of the blocks. Figures marked (plain, first) come from the first exploratory decks, which loaded the kit's process section directly with typical resistors and capacitors and had ideal sources on vin, vref and ibias. Neither kind is a sign-off figure.
+The pass array, the error amplifier and the adaptive-bias mirror are drawn (layout/) and every bench of the sign-off runs on their extracted netlists, with the nuller and the divider from their schematics. The slew-enhancement path stays in ip/ but is not instantiated (Slew-enhancement path, below), and figures from before that say it was in place. Until the amplifier and the mirror were drawn only the array was extracted, and figures of that time say so. Figures before failure 9 below are from the schematic netlists of that time. Later figures say which netlist they come from. Unless a line says otherwise a figure was made by `signoff sim signoff/ponar.toml BENCH --corner CORNER` for one bench (`--schematic` where the line says schematic), or by `signoff run signoff/ponar.toml` for the table of all corners, and variants ran the same way on edited copies of `ip/`. Figures marked (plain) come from exploratory ngspice decks that load the kit's corner files the way signoff does, around edited copies of the blocks. Figures marked (plain, first) come from the first exploratory decks, which loaded the kit's process section directly with typical resistors and capacitors and had ideal sources on vin, vref and ibias. Neither kind is a sign-off figure.
 
 ## Headroom with the device sheet
 
@@ -163,13 +163,38 @@ In the clean-clone run at commit 04179ff (`.ci/run`, 14 min 31 s), a sampler of 
 
 ### Still slow
 
-The enable bench takes 158 s at tt and 185 s at ff_cold, over the minute that every bench is held to. At 0.1 mA the output never settles after en returns: it spikes about every 0.2 µs, between 1.16 and 1.49 V at tt and between 1.21 and 1.62 V at ff_cold, for the whole 40 µs record, on the old deck and the shortened one. The two sides of the slew-enhancement path appear to fire in turn, which was not traced further. No row judges it (enable_off reads the disabled window), and shortening the record would only change the settling figure that the bench prints for these two points. The slope-detecting path that is to replace the level detectors is where it should be mended.
+The model bench's sweep is the one bench still over the minute (pending list). The enable bench's record after en returns is now 25 µs with a 50 ns maximum step. With the slew-enhancement path out of ponar_core, `make times` at commit 67d3b2c gave these CPU seconds at each bench's slowest corner, with up to three datasheet simulations on the machine at the same time:
+
+| bench | corner | CPU s | points | one sample, s |
+|---|---|---|---|---|
+| model | ss_cold | 138.7 | 3 | |
+| dc | ss_cold | 39.6 | 2 | 13.1 |
+| line_step | ss_hot | 36.1 | 2 | |
+| load_step | ss_cold | 34.4 | 1 | |
+| loop | ss_cold | 33.9 | 4 | |
+| quiescent | ss_cold | 29.4 | 2 | 11.8 |
+| step_zero | ss_cold | 28.8 | 2 | |
+| function | ss_hot | 27.0 | 1 | |
+| dropout | ff_hot | 24.4 | 1 | |
+| startup | ff_cold | 23.4 | 2 | |
+| enable | ss_hot | 20.7 | 2 | |
+| psr | ss_cold | 9.1 | 1 | |
+| sense (ponar_pass) | tt | 6.3 | 2 | |
+| devices | ss_cold | 6.1 | 1 | |
+| ota_offset (ponar_ota) | tt | 5.7 | 2 | 2.2 |
+| abl_ratio (ponar_abl) | ff_hot | 3.2 | 2 | 1.3 |
+
+The same machine ran the old line_step at 87.3 CPU-seconds on the same day (ss_cold, with the path), against 35.2 s at commit 04179ff, so these figures compare with each other and not with the tables above.
 
 ## Slew-enhancement path
+
+ponar_slew is not instantiated in ponar_core. At light load its two sides fired in turn for good after en returned, after a 1 µs input ramp and after a line step, so the regulator had a second operating state (failure 33). Ten attempts to mend it are recorded below (The cycle at light load). The last met every nominal mode change but one and still left cycles in mismatch samples at ff_cold, so the instance and its wire loads left ponar_core, and the block stays in ip/ with that last attempt. The description and the figures in this section are of the path while it was in place.
 
 ponar_slew takes the loop's own error, ref_half against fb_amp, into two small PMOS pairs of its own, one for each direction, and drives the pass gate and the output with class-B mirrors that are off at rest. CF makes a fast output excursion appear at fb almost one to one, while a DC error appears at a quarter, so a threshold of a few tens of millivolts at the pair is far outside regulation but close to a fast dip. Nothing in the path stores a copy of the output. Both sides take their bias from the ibias diode, so en low removes it, and the rise side also clamps its detector node and shunt gate to vss through a small inverter on en.
 
 The dip side's pair (8/0.5 µm each) runs on a 0.4 to 0.6 µA tail with about 1 pF of gate capacitance on the tail node, so that a fast dip can draw several times the tail from it. Its node `d` sinks 2.5 times the ref_half side's current and rises once fb_amp is 40 to 60 mV below ref_half. It drives a small switch whose current passes a 50 fF charge at once and is then held to a bias mirror, and a PMOS turn-round into a ×20 NMOS mirror whose output xmo_dn pulls the pass gate down. The rise side's pair has its fb side twice as wide, and its ref side drives `rdet` against a sink of 5/8 of the tail, so `rdet` rests at vss and rises once the output is above regulation. A minimum NMOS then drives a PMOS diode on vin, which mirrors 1:2 into the gate pull-up xmo_up and, through a copy and an NMOS diode, 1:20 into the vout shunt xmo_sh. Two dead zones of about 20 nA keep the driver's leakage out of both outputs.
+
+The last attempt adds a bound after each dip kick. A minimum copy of the turn-round diode works against a sink of ten times its rest current, and when a kick pulls the diode down it discharges a timer node that recharges through about 10 nA, so the inverter after it holds `blk` high until 0.3 to 0.8 µs after a 0 to 1 mA edge (plain). While `blk` is high a switch lets the clamp xcl (24 µm at L = 0.18 µm) hold the pass gate down to `vg0`, the gate level of 14 units of Mp at its zero-load density (about 0.65 µA), level-shifted through the clamp's own replica. The bound is off at rest and after a release from load, so the pull-up lifts the gate there as before, and en low holds the clamp's bias at vin.
 
 ### Figures
 
@@ -205,6 +230,7 @@ The dip, the small dip, the release peak and the zero-load line step are missed.
 | 26 | The rise detector fired 50 to 60 ns after fb_amp crossed its threshold (schematic) | its node charged from about 0.1 µA through a slow mirror diode | `rdet` on the ref-side drain against a sink, minimum driver, bounded positive feedback | release peak 1.455 to 1.416 V at ss_hot (schematic, small devices) |
 | 27 | The rise threshold spread from 20 to 140 mV over 30 samples at ff_cold | sub-µA comparison in narrow, short devices | pair 4/1 and 8/1 µm, sink units 1/2 µm, bias units 1/3 µm | σ 7.6 mV, mean 52 mV, and a delay of 34 to 96 ns |
 | 28 | Released ringing 20.3 mV at ss_cold and 8.7 mV at tt with a 1:10 gate pull-up (3.6 and 3.3 mV without the path) | the pull-up drove the gate past its zero-load point | pull-up 1:2 of its diode | 1.6 mV at ss_cold, 1.9 mV at tt. The planted fault tests/faults/slew_pullup_wide.patch puts the 1:10 pull-up back and reads 20.4 mV at ss_cold |
+| 33 | After en returned at 0.1 mA the output swung 1.16 to 1.49 V at 5.2 MHz for good at tt and 1.21 to 1.62 V at ff_cold (enable_return 24.37 % and 34.94 %). 12 of the 275 mode changes below ended the same way (plain) | A dip kick at light load drives the gate to about the 3 mA point and the output rises past the rise level. The pull-up then lifts the gate to 1.45 V, 0.34 V past the 0.1 mA point, and the amplifier, biased for 0.1 mA, needs about 0.25 µs to bring it back while the load takes the output below the dip level. The output averages 1.30 V, so the amplifier holds the gate up and never regains it | ten attempts (below); the last bounds the pull-up at the zero-load level after each kick | every nominal mode change but one returns, but cycles remain in mismatch samples at ff_cold, so the path is not instantiated |
 
 The rise threshold at ff_cold, 52 mV nominal with σ 7.6 mV, is 1 mV short of 3σ plus 30 mV (53 mV), measured on the block alone in an exploratory deck. The other corners sit at 61 to 82 mV. The dip side's 3σ offset was not measured.
 
@@ -232,6 +258,37 @@ Each ran `signoff sim signoff/ponar.toml step_zero --corner CORNER --at iload=LO
 | L3 | L1 and L2 together | release 1.371 V, ss_cold 1.307 V; line step 106.5 mV (ss_hot), 91.3 mV (ff_cold), settling 1.7 µs | idle 4.7 nA at ff_hot; 30 samples at ff_cold read below 0.001 nA | no |
 
 Every stronger or earlier dip pull-down pulls the gate past the 1 mA point, because the detector takes 25 to 100 ns to turn off, so the charge it delivers is not matched to the error and the 1 mA step rings. The way forward is a detector that turns off within a few nanoseconds of the output's recovery: more bias at light load, where the quiescent row has room (about 12 µA at zero load at tt), or a class-AB input stage whose output current is not bounded by its idle current. Neither was tried. The cause of the stuck re-enable in R6 was not found. L3 is the best rise side found so far, but it meets no row, its threshold at ff_cold sits close to the point where L2 fired at rest, and its 3σ offset was not measured, so it was not taken without a whole sign-off run.
+
+### The cycle at light load
+
+Each attempt is an edited copy of ip/ponar_slew.spice. The screening decks (plain) ran the enable bench's sources and a 12 kΩ load on the netlists that `signoff sim` writes for signoff/ponar.toml, with the pass array, amplifier and mirror extracted and the kit's start-up file: en low for 10 µs, and the output error over the last 5 µs of the 20 µs after en returns at 0.1 mA. The mode-change matrix (plain) runs the same way: en returns after 10 and 1 µs off at 0, 30 µA, 0.1, 1 and 10 mA, start-up from 10 and 1 µs input ramps at 0, 0.1 and 10 mA, load pulses between 0 and 0.1, 0 and 1, 0 and 10, 0.1 and 10, and 1 and 10 mA with 100 and 10 ns edges, each followed by two more 0.5 µs apart, all at both input ends, and line steps between 1.6 and 1.95 V in 100 ns at 0, 0.1 and 10 mA, at the five corners, 275 cases. A case returns when the output over its last 5 µs is within 1 % of 1.2 V and 5 mV peak to peak. With the path as it was, 12 cases did not: en return at 0.1 mA and 1.95 V at tt, ss_hot and ff_cold after both off times, the 1 µs ramp at 0.1 mA and 1.95 V at tt, ss_cold and ff_cold, the line step at 0.1 mA at tt and ss_hot, and the 0.1 to 10 mA pulses with 10 ns edges at ss_cold and 1.95 V. step_ringing and the dips come from `signoff sim signoff/ponar.toml step_zero line_step` on a copy of the project, or from a copy of the step_zero deck (plain). Mismatch runs used a temporary configuration under build/ with the enable and line_step benches at 0.1 mA over 10 or 20 fixed-seed samples.
+
+| # | change | en return at 0.1 mA, tt / ff_cold | other | kept |
+|---|---|---|---|---|
+| C1 | gate pull-up taken out | 0.11 / 0.09 %, and all 40 en returns at 0 to 10 mA, both input ends, settle | step_ringing 6.35 mV at ss_hot, 10 mA | no |
+| C2 | the dip side's `d` and `q` held at vss with en low | 24.30 / 35.12 % | | no |
+| C3 | the shunt's gate `rsh` sinks `q` | 24.35 % at tt | | no |
+| C4 | pull-up sourced through a copy of Mp's unit whose gate is the pass gate, 4 to 64 µm | 0.11 / 0.09 % | step_ringing 5.08 to 6.53 mV at ss_hot, because the pull-up fades before the zero-load level; dip up to 693 mV | no |
+| C5 | clamp of the pass gate to the zero-load level of 7 units of Mp, switched on by `rsh`, 16 µm | 0.10 / 0.09 %, and all 275 cases return | step_ringing 4.33 mV at ss_hot; with 8 µm, or with a 1:3 pull-up and 24 µm, the cycle returns at tt | no, margin |
+| C6 | `rsh` holds `d` low | 20.7 / 35.6 % | dip 12 mV worse | no |
+| C7 | the pull-up switched off for about 1 µs after each dip kick by a copy of the turn-round diode | 0.11 / 0.09 %, and all 275 cases return | dip 682.1 mV at ss_hot; the peak after en returns at ff_hot, zero load and 1.95 V rises from 1.39 to 1.74 V | no |
+| C8 | C7 with the hold taken from `q` through an inverter | 0.11 / 0.09 % | dip 691.7 mV, from the capacitance on `q` | no |
+| C9 | C5's clamp (14 units, 24 µm) switched on by C7's hold, the pull-up left as it was | all 275 cases return; step_ringing 3.46 mV, dip 677.0 mV at ss_hot | the copy's rest current, 15 to 27 nA at 1.6 V, was within two to five times its sink, and in one of 10 samples at ff_cold it outran it: the clamp idled at 470 nA and the output sat at 1.2449 V (enable_return 3.75 %) | no |
+| C10 | C9 with a two-stage hold: the copy against a sink of ten times its rest current, a timer node and an inverter; en low holds the clamp's bias at vin | 0.12 / 0.09 % | the line step at 0.1 mA cycles at ff_cold (15.7 %); over 20 samples at ff_cold and 0.1 mA two en returns (15.6 and 30.9 %) and six line steps never settle, one of them a 28 MHz cycle with both sides on at once. A PMOS that lifts the turn-round diode while the rise side conducts ended that one but left the line steps | block kept in ip/, not instantiated |
+
+Every attempt moves where the cycle starts without removing it, because the path's answer at light load is a kick far larger than the error, from a detector that takes 25 to 100 ns to turn off, and the two kicks cross each other's thresholds. Without the path the same 20 samples settle (enable_return 1.41 % at most, the line steps within 3.03 µs), and all 275 cases return, eight zero-load pulses at ss_cold and ss_hot still settling monotonically 7 µs after the last edge. The path's rows then read as follows, three drawn blocks extracted.
+
+| row | without the path (sign-off run at commit 67d3b2c) | with the path (sign-off run at commit c20717c) | limit |
+|---|---|---|---|
+| step_zero_dip | 935.4 mV (ss_hot) | 676.4 mV | 200 mV |
+| step_zero_small_dip | 458.8 mV (ff_hot) | 236.8 mV | 100 mV |
+| release_peak | 1.484 V (ss_hot) | 1.451 V | 1.32 V |
+| step_ringing | 23.3 mV (ss_hot, 10 mA) | 3.6 mV | 5 mV |
+| line_step | 167.8 mV (ff_cold, zero load) | 146.2 mV | 60 mV |
+| line_step_settle | 4.07 µs (ss_hot, zero load) | 4.09 µs | 5 µs |
+| enable_return | 0.40 % (ss_hot, 0.1 mA) | 34.94 % (ff_cold, 0.1 mA; `signoff sim` at commit a494e77, the row's first commit) | 3 % |
+
+step_ringing misses without the path because the output returns from the release peak through the divider's 10 µA alone. The missed rows stand in the pending list.
 
 ## Drawn pass array
 
@@ -480,11 +537,11 @@ The planted fault tests/faults/abl_mirror_decade.patch draws M8' ten times too l
 
 No row of the specification that the transistors carry is missed, with the three drawn blocks extracted, at the sign-off corners or at the crossings. These points are known:
 
-- The steps from zero load and the zero-load line step miss the slew-enhancement path's own rows (Slew-enhancement path above). The 0 to 10 mA step from zero load also overshoots once the gate has caught up, within about 100 ns of the dip: 1.483 V at ss_hot and 1.402 V at tt with the path, against 1.386 V and 1.355 V without it (1.6 V; copies of benches/step_zero.sp with a maximum taken from 3 to 5 µs, run through signoff/ponar.toml and through the phase-margin script's copy without the path). With the amplifier and mirror drawn and D = 0.9 the same copy reads 1.423 V at ss_hot and 1.355 V at tt with the path; the run without the path was not repeated. The datasheet's plot at tt and 1.8 V showed 1.53 V before the amplifier and mirror were drawn. No row judges this peak, which exceeds the 1.32 V of the release and start-up rows, so the path makes this figure worse while it improves the dip. The 0 to 1 mA step of the function bench, which no row judges, dips with the path in place as well.
+- The steps from zero load and the zero-load line step miss the project's own rows written for the slew-enhancement path, which is not instantiated (Slew-enhancement path above). After the dip of the 0 to 10 mA step from zero load the output peaks at 1.207 V at tt and 1.203 V at ss_hot, within 9 mV of its level at 10 mA (1.6 V; a copy of benches/step_zero.sp with a maximum taken from 2.1 to 5 µs, `signoff sim signoff/ponar.toml step_zero --corner tt --at vdd=1.6 --at iload=10m` and the same at ss_hot, commit 84bfa64). With the path in place it read 1.423 V at ss_hot and 1.355 V at tt (from 3 to 5 µs), over the 1.32 V of the release and start-up rows.
 - The output noise is 1.1 to 1.3 µV/√Hz at 1 kHz, and about half of its power is the flicker noise of the OTA's output mirrors M3 and M3' (`.noise` estimate, tt, `make datasheet`). No row judges it, and the clock and data recovery domain's own budget for it is not known here.
 - The efficiency over mismatch is now a row (efficiency_mismatch, Efficiency over mismatch above), met at every corner with about 0.18 % of margin at ff_hot and ff_cold. Its largest part is B's spread from M4's 2.2 µm² of gate, 6 µA of input current (σ), which only a redrawn array could narrow.
-- The undershoot at ss_hot has about 2 mV left to its 150 mV limit with D = 0.9 and the drawn blocks (147.9 mV, `signoff sim signoff/ponar.toml load_step --corner ss_hot --at vdd=1.6`). It was 135.6 mV before the blocks were drawn and D lowered.
-- The model bench's Routh-Hurwitz sweep took about 220 s a corner until each point's AC runs held the nets between the blocks at its first solve (Sign-off time above). It now takes 45 to 79 s, still over the minute at ff_cold and ss_cold (72 to 79 s with six model runs at once on a quiet machine), and the bench at ss_cold 108 CPU-seconds for its three runs. Both it and the enable bench stand in signoff/pending for their time. The 27 first solves still step, and so does every solve of the dc, loop, psr and dropout benches.
+- The undershoot at ss_hot has 3.1 mV left to its 150 mV limit with D = 0.9 and the drawn blocks (146.9 mV, `.ci/run` at commit 67d3b2c; 147.9 mV while the slew-enhancement path was in ponar_core, `signoff sim signoff/ponar.toml load_step --corner ss_hot --at vdd=1.6`). It was 135.6 mV before the blocks were drawn and D lowered.
+- The model bench's Routh-Hurwitz sweep took about 220 s a corner until each point's AC runs held the nets between the blocks at its first solve (Sign-off time above). It now takes 45 to 79 s, still over the minute at ff_cold and ss_cold (72 to 79 s with six model runs at once on a quiet machine), and the bench at ss_cold 108 CPU-seconds for its three runs. It stands in signoff/pending for its time. The 27 first solves still step, and so does every solve of the dc, loop, psr and dropout benches.
 - The sense-ratio row has no mismatch samples. With 300 samples at tt and 10 mA on the extracted array, B spreads from 95.5 to 113.2 with σ 2.9, `casc` with σ 10 mV and M4's drain offset with σ 9 mV (`signoff sim signoff/ponar_pass.toml sense --corner tt --samples 300`). Most of it is expected from M4, whose two units have 2.2 µm² of gate between them, and from TA's two 0.18 µm² units; the spread was not split further. The adaptive current and the efficiency move with it, and no row judges that either.
 - M9 still runs near triode at ss_cold (0.21 V). In a trial with an ideal sink in its place it moved B by about 2 at 10 mA there (plain), which the sense-ratio row includes.
 - The mismatch row takes, for each sample, whichever of the zero-load and full-load outputs lies farther from 1.2 V, because the row allows one value a sample, so its σ is wider than either load's own. With 30 samples the row also moves by several millivolts whenever a device is added anywhere, because the draws shift: an inert extra PMOS on vin moved it by 4.4 mV. The 300-sample figure (1.2229 V) is the better estimate of the margin.
@@ -506,7 +563,7 @@ Line 1 left most of M7's error in place and raised M9's current from 4.6 to 5.07
 
 ## Stretch rows
 
-The stretch rows gate nothing and are printed by every sign-off run. They now read 147.9 mV and 20.9 dB at ss_hot (three drawn blocks extracted, `.ci/run` at commit c20717c). Before the amplifier and mirror were drawn they read 135.6 mV and 21.6 dB (`.ci/run` at commit fd58d30; 132.5 mV before failure 17, 135.0 mV before failure 18 and the slew-enhancement path). The extracted amplifier added about 3 mV of undershoot, and the mirror's lower D and longer M8 about 9 mV (Efficiency over mismatch). The path trips only after 40 to 80 mV at the pair and answers too late to shorten the 1 to 10 mA step. The attempts so far:
+The stretch rows gate nothing and are printed by every sign-off run. They now read 146.9 mV and 20.9 dB at ss_hot (three drawn blocks extracted, slew-enhancement path not instantiated, `.ci/run` at commit 67d3b2c), and read 147.9 mV and 20.9 dB with the path (`.ci/run` at commit c20717c). Before the amplifier and mirror were drawn they read 135.6 mV and 21.6 dB (`.ci/run` at commit fd58d30; 132.5 mV before failure 17, 135.0 mV before failure 18 and the slew-enhancement path). The extracted amplifier added about 3 mV of undershoot, and the mirror's lower D and longer M8 about 9 mV (Efficiency over mismatch). The path trips only after 40 to 80 mV at the pair and answers too late to shorten the 1 to 10 mA step. The attempts so far:
 
 | row | attempt | figure | run |
 |---|---|---|---|
