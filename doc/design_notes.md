@@ -288,7 +288,7 @@ Every attempt moves where the cycle starts without removing it, because the path
 | line_step_settle | 4.07 µs (ss_hot, zero load) | 4.09 µs | 5 µs |
 | enable_return | 0.40 % (ss_hot, 0.1 mA) | 34.94 % (ff_cold, 0.1 mA; `signoff sim` at commit a494e77, the row's first commit) | 3 % |
 
-step_ringing misses without the path because the output returns from the release peak through the divider's 10 µA alone. The missed rows stand in the pending list.
+step_ringing misses without the path because the output returns from the release peak through the divider's 10 µA alone. The missed rows stand in the pending list. enable_return runs at the enable bench's two loads, 0.1 and 10 mA. At zero load, which the row does not run, the same error reads 0.02 to 0.24 % over the corners, worst at ff_hot (`signoff sim signoff/ponar.toml enable --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0`, commit 9e88f42, 49 CPU-seconds for the five runs).
 
 ## Drawn pass array
 
