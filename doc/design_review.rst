@@ -137,7 +137,7 @@ The landed netlists, benches and waveforms were read, and the cases below were r
 Cases from the review of the slew-enhancement plan
 --------------------------------------------------
 
-The slew-enhancement and drawn-block sections of the plan were reviewed before the path was built. Its first form compared vout with a slow copy of itself. The built path, ``ponar_slew``, takes ref_half against fb_amp in pairs of its own. Figures are from the sign-off run of the README's results table (``.ci/run`` at commit fd58d30), on the extracted pass array.
+The slew-enhancement and drawn-block sections of the plan were reviewed before the path was built. Its first form compared vout with a slow copy of itself. The built path, ``ponar_slew``, takes ref_half against fb_amp in pairs of its own. Figures are from the sign-off run in ``.ci/run`` at commit fd58d30, with the path in place, on the extracted pass array.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ The slew-enhancement and drawn-block sections of the plan were reviewed before t
      - The idle budget of 150 to 300 nA per output device moves the ff_hot mismatch bound to 1.2425 V, and 150 uA of peak current leaves a 157 mV dip.
      - likely miss
      - Class-B outputs, at most 10 nA at the +3 sigma sample (row ``slew_idle_na``). The peak pull-down reached only about 33 uA, because the detectors' bias is held at a fraction of a microampere.
-     - slew_idle_na over 30 samples at every corner (7.17 nA at ff_hot and zero load, mean + 3 sigma, in the sign-off run of the README's results), vout_mismatch and dc rows in the sign-off run. step_zero_dip is missed (674 mV at ss_hot) and stands in the pending list.
+     - slew_idle_na over 30 samples at every corner (7.17 nA at ff_hot and zero load, mean + 3 sigma, in that run), vout_mismatch and dc rows in the sign-off run. step_zero_dip is missed (674 mV at ss_hot) and stands in the pending list.
    * - 16
      - A sourcing PMOS from vin whose gate rests near vout conducts 12 to 24 uA at ff_hot and 1.95 V.
      - blocks

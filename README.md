@@ -16,7 +16,7 @@ PONAR is a capacitor-free low-dropout regulator for SKY130 that supplies 1.2 V a
 
 The sense copy M4 carries I_pass/100 through the cascode M5 into M6, and M8' returns 0.9 of that current to the OTA tail (D = 0.9), so the amplifier's bandwidth follows the load. M9 biases the replica TA, which sets the gate of the triode nulling transistor TM, so the resistance in series with CM falls roughly as 1/gmp. The sizes and their reasons are beside each device in `ip/`, and doc/design_notes.md explains them.
 
-The slew-enhancement path ponar_slew, which the specification names as later work, is in ip/ but not instantiated in ponar_core. It watches the loop error, ref_half against fb, through two small pairs of its own, and a fast excursion trips one side, which pulls the pass gate down, or pulls it up and shunts the surplus from vout. At light load its two sides fired in turn for good after en returned, after a 1 µs input ramp and after a line step, which gave the regulator a second operating state. Ten recorded attempts moved where the cycle starts, but none removed it at every corner and in every mismatch sample (doc/design_notes.md, Slew-enhancement path), so the regulator ships without the path, and the path's rows that miss without it stand in signoff/pending.
+The slew-enhancement path ponar_slew is kept in ip/ but not instantiated in ponar_core, because at light load its two sides can fire in turn for good after en returns or a line step. Its rows stand in signoff/pending.
 
 ## Pins
 
@@ -72,7 +72,7 @@ The project's own rows follow. enable_off judges the output with en low, and ena
 | ota_offset, mean ± 3σ of 30 samples at the zero-load and full-load tails | −7 to 7 mV | −4.77 to 4.93 mV | −5.06 mV (ff_cold, 0 mA), 5.43 mV (ss_cold, 0 mA) | extracted amplifier alone | met |
 | abl_ratio D, mean ± 3σ of 30 samples at 10 and 100 µA of sense current | 0.5 to 1.2 | 0.689 to 1.117 | 0.607 (ss_cold, 10 µA), 1.153 (ff_cold, 10 µA) | extracted mirror alone | met |
 
-The missed rows and the attempts at them are in doc/design_notes.md (Slew-enhancement path). In the sign-off run at commit c20717c, with the path in place, the zero-load dip read 676.4 mV, the release peak 1.451 V, the ringing 3.6 mV and the zero-load line step 146.2 mV, all at their worst corner. The path's detectors answer in 25 to 100 ns, which is too slow for a 100 ns edge on 100 pF. Without the path the output returns from a release at zero load through the divider's 10 µA alone, which step_ringing misses at ss_hot and ff_hot.
+The regulator has no slew-enhancement path, so the zero-load steps, the release and the line step are the loop's own. After a release at zero load the output comes down through the divider's 10 µA alone, which step_ringing misses at ss_hot and ff_hot. The attempts at these rows are in doc/design_notes.md (Slew-enhancement path).
 
 Three blocks are drawn, each by a short klayout.db script in layout/, and every bench of the regulator simulates their extracted netlists (capacitance only). Each passes the kit's KLayout DRC deck, Magic's full DRC and netgen LVS in its own configuration. The areas are signoff's figures from `signoff run signoff/BLOCK.toml`.
 
@@ -110,7 +110,6 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `python3 scripts/block_oppoints.py` | writes the regulator's operating point at each corner into the corner params of signoff/ponar_ota.toml and signoff/ponar_abl.toml, after a change that moves the gate, the tail or ref_half |
 | `make devices` | the device sheet at the five corners, written to doc/device_sheet.md |
 | `make sweep` | the compensation sweep of doc/compensation_sweep.md, a few minutes |
-| `make slew_margin` | the phase margin with and without the slew-enhancement path at every corner and load, written to doc/slew_margin.md; it stops with a message while ponar_core has no instance of the path |
 | `make times` | every bench of every configuration timed at each corner, one bench at a time, with the table sorted by CPU time, about 11 minutes on 8 cores |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 25 minutes on 3 cores; run `make signoff` first, because the results table is read from its reports |
 

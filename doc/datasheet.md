@@ -20,7 +20,7 @@ Every figure below names the run that made it. "Extracted" means the drawn pass 
 
 The OTA compares vout/4 with half of vref at 0.3 V and drives the gate of the PMOS pass device Mp, 200 units of 6/0.18 µm. The sense copy M4 (two units, so B = 100) carries I_pass/100 through the cascode M5, which holds M4's drain at the output voltage, into M6. M7, M8 and M8' return 0.9 of that current to the OTA's tail (D = 0.9), so the amplifier's bias, and with it the loop's bandwidth, follows the load on top of an 8 µA fixed tail. M9 feeds the replica TA and RA, which set the gate of the triode transistor TM, so the resistance in series with the 3 pF Miller capacitor CM falls roughly as 1/gmp and the compensating zero follows the output pole. A 20 pF feed-forward capacitor across the upper divider resistor makes the feedback factor close to 1 above a few hundred kilohertz.
 
-The regulator has no slew-enhancement path. The path ponar_slew, kept in ip/, compares ref_half with fb in two small pairs of its own and kicks the pass gate down, or pulls it up and shunts vout, when a fast excursion trips one of them. At light load its two sides fired in turn for good after en returned or a line step, in some corners and mismatch samples even after ten attempts to bound them, so it is not instantiated (design notes, Slew-enhancement path).
+The slew-enhancement path ponar_slew is kept in ip/ but not instantiated in ponar_core, because at light load its two sides can fire in turn for good after en returns or a line step. Its rows stand in signoff/pending.
 
 ## Pins
 
@@ -180,7 +180,7 @@ The published figures are those of Section III of the paper.
 | nulling resistor | RM with TM in triode | RM 50 kΩ, TM 360/0.18 µm, TA two 1/0.18 µm units (the unit of M5) | R'M near (1 + CL/CM)/gmp from 1 to 10 mA, and TA matches M5 so that M4's drain follows the output |
 | adaptive-loop gain K | changes sign between 10 and 11 mA (Fig. 3) | between 1.03 and 1.17 with a current sink, up to 3.7 with a resistive load, never negative | M8' returns the sense current to the common tail, so it reaches the gate only through the difference between the OTA's halves |
 | enable | none | en pin: pass gate, both tails, flip mirror and the adaptive mirror to vin | the domain is switched off under load |
-| slew enhancement | none | none; ponar_slew, dip and rise detectors on the loop error, is in ip/ but not instantiated | its two sides fired in turn for good at light load |
+| slew enhancement | none | none in the regulator: ponar_slew is kept in ip/ and not instantiated (signoff/pending) | its two sides can fire in turn for good at light load |
 | phase margin at 10 mA | 74° | 62.8° at tt, 61.6° worst (loop bench, extracted) | the OTA's mirror pole (see flip mirror) |
 | crossover at 10 mA | 59 MHz | about 14 MHz at tt | CM 3 pF and b = 0.5 for undershoot and rejection with an 8 µA tail |
 | undershoot, 1 to 10 mA in 100 ns | 30.3 mV | 110.1 mV at tt, 146.9 mV worst | lower crossover; within the 150 mV row, not the 60 mV stretch row |

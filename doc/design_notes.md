@@ -212,7 +212,7 @@ All from the extracted pass array with the other blocks from their schematics. T
 | supply current of the path | 0.7 to 0.8 µA at 10 mA (ff_hot) and zero load (tt) | | 2 µA, 15 µA |
 | phase margin with the path against without | 0.17° at most | every corner and load | 2° |
 
-The idle figure over 30 samples at ff_hot reads 4.7 to 6.7 nA at zero load and 4.7 to 7.6 nA at 10 mA (`slew_idle --samples 30`). Over 30 fixed-seed samples at ff_hot and 10 mA the efficiency now spreads from 96.925 to 97.331 % (σ 0.092 %, nominal 97.158 %; `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`), against 96.914 to 97.276 % before failure 18 and the path. The path leaves the small-signal loop alone, so the model and its Routh-Hurwitz check carry no term for it. During the design, single-bench runs on the final netlist read 17.3 mV for enable_off at ff_hot and 0.1 mA (13.2 mV before the path), 97.158 % efficiency at ff_hot and 135.6 mV of undershoot at ss_hot, and the start-up peak stayed at 1.267 V (ff_hot, zero load, dip side alone). The sign-off run in the README's results table gives every row on the final netlist.
+The idle figure over 30 samples at ff_hot reads 4.7 to 6.7 nA at zero load and 4.7 to 7.6 nA at 10 mA (`slew_idle --samples 30`). Over 30 fixed-seed samples at ff_hot and 10 mA the efficiency now spreads from 96.925 to 97.331 % (σ 0.092 %, nominal 97.158 %; `signoff sim signoff/ponar.toml quiescent --corner ff_hot --at iload=10m --samples 30`), against 96.914 to 97.276 % before failure 18 and the path. The path leaves the small-signal loop alone, so the model and its Routh-Hurwitz check carry no term for it. During the design, single-bench runs on the final netlist read 17.3 mV for enable_off at ff_hot and 0.1 mA (13.2 mV before the path), 97.158 % efficiency at ff_hot and 135.6 mV of undershoot at ss_hot, and the start-up peak stayed at 1.267 V (ff_hot, zero load, dip side alone). The sign-off run at commit c20717c gave every row with the path in place.
 
 The dip, the small dip, the release peak and the zero-load line step are missed. In both detectors a sub-µA current must charge the detector node by about half a volt before the output devices turn on, which takes 25 to 100 ns, while a 100 ns load edge on 100 pF has taken 50 mV within 10 ns and 200 mV within 20 ns. The budgets that keep the path out of the regulator's figures (10 nA of idle per output device, 2 µA of supply at 10 mA, a threshold of 3σ plus 30 mV) are what hold the bias there.
 
