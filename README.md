@@ -113,7 +113,7 @@ The project needs ngspice, OpenVAF (for the Verilog-A model), the SKY130 kit und
 | `make times` | every bench of every configuration timed at each corner, one bench at a time, with the table sorted by CPU time, about 11 minutes on 8 cores |
 | `make datasheet` | the datasheet's plots and generated tables (doc/datasheet_runs.md, doc/datasheet_model.md and the results table in doc/datasheet.md), about 25 minutes on 3 cores; run `make signoff` first, because the results table is read from its reports |
 
-One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. A clean clone of commit 67d3b2c with an empty HOME took 13 min 29 s on 8 cores and 76.5 CPU-minutes of user time (`/usr/bin/time` on the whole of `.ci/run`). The regulator's rows took 536 s of it and its two planted faults 262 s, while the drawn blocks' configurations ran beside them on one core each. The clean-clone run at commit 0945422, with the same netlists, wrote the same value for every row and took 17 min 9 s and 99.6 CPU-minutes (rows 689 s, faults 327 s), so the machine's speed moves these times by about a quarter. The costliest benches at their slowest corner are model (139 s at ss_cold for its sweep and two agreement runs), dc (40 s at ss_cold for two supplies with two samples each), line_step (37 s at ss_hot), load_step (35 s at ss_cold) and loop (34 s at ss_cold for four loads), and enable takes 21 s (`make times` at commit 67d3b2c, CPU seconds). The whole table, and what was done to shorten sign-off, are in doc/design_notes.md (Sign-off time).
+One bench at one corner runs with `signoff sim signoff/ponar.toml BENCH --corner tt`, and `signoff extract signoff/BLOCK.toml` checks a drawn block against its schematic in seconds. CI runs `.ci/run`, which installs the Python packages and calls `make check`. A clean clone of commit 67d3b2c with an empty HOME took 13 min 29 s on 8 cores and 76.5 CPU-minutes of user time (`/usr/bin/time` on the whole of `.ci/run`). The regulator's rows took 536 s of it and its two planted faults 262 s, while the drawn blocks' configurations ran beside them on one core each. The clean-clone runs at commits 0945422 and e1fb98c, with the same netlists, wrote the same value for every row and took 17 min 9 s and 99.6 CPU-minutes (rows 689 s, faults 327 s), and 17 min 19 s and 100.4 CPU-minutes (rows 696 s, faults 335 s), so the machine's speed moves these times by about a quarter. The last of them is 0.4 CPU-minutes over the 100 that CI is held to, and stands in signoff/pending. The costliest benches at their slowest corner are model (139 s at ss_cold for its sweep and two agreement runs), dc (40 s at ss_cold for two supplies with two samples each), line_step (37 s at ss_hot), load_step (35 s at ss_cold) and loop (34 s at ss_cold for four loads), and enable takes 21 s (`make times` at commit 67d3b2c, CPU seconds). The whole table, and what was done to shorten sign-off, are in doc/design_notes.md (Sign-off time).
 
 ## Layout of the repository
 
